@@ -1,0 +1,55 @@
+Bias and reference start-up after a supply ramp
+.include ../ip/reference.sp
+
+* Ramp the supply over 10 us with vref present throughout
+vdd avdd 0 pwl(0 0 10u {vdd})
+vref source 0 0.6
+rsource source vref 1k
+xref vref top vt ibias_vi ibias_sum ibias_cmp avdd 0 reference
+
+* Stand in for the ladder, about 1.1 kohm to 0.74 V with its capacitance
+vladder ladder 0 0.74
+xpladder ladder 0 top top sg13_lv_pmos w=4u l=0.13u ng=1
+cladder top 0 20p
+
+* Load the bias outputs with NMOS diodes through sensing sources
+vsensevi ibias_vi loadvi 0
+vsensesum ibias_sum loadsum 0
+vsensecmp ibias_cmp loadcmp 0
+xnvi loadvi loadvi 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xnsum loadsum loadsum 0 0 sg13_lv_nmos w=8u l=1u ng=2
+xncmp loadcmp loadcmp 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
+.save i(vladder) i(vsensevi) i(vsensesum) i(vsensecmp) v(xref.start) v(xref.core_n)
+
+.control
+echo "ramping the supply over 10 us"
+tran 5n 40u 0 20n
+
+* Find the last time each current sits outside 1% of its final value
+let latest = 0
+foreach current i(vladder) i(vsensevi) i(vsensesum) i(vsensecmp)
+  let wave = $current
+  let final = wave[length(wave) - 1]
+  let outside = abs(wave / final - 1) gt 0.01
+  let last_out = vecmax(time * outside)
+  echo "$current final $&final A, last outside 1% at $&last_out s"
+  if last_out > latest
+    let latest = last_out
+  end
+end
+let settle_from_start_us = latest * 1e6
+let settle_us = (latest - 10e-6) * 1e6
+echo "settle_from_start_us = $&settle_from_start_us"
+if settle_us < 0
+  let settle_us = 0
+end
+echo "settle_us = $&settle_us"
+
+* Check that the start-up device is released at the end
+let start_v = v(xref.start)[length(time) - 1]
+let core_v = v(xref.core_n)[length(time) - 1]
+echo "start_off_v = $&start_v"
+echo "core_n_v = $&core_v"
+.endc
+.end

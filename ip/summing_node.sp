@@ -1,0 +1,93 @@
+* Current summing node
+.include "ota.sp"
+
+.subckt summing_node out dump node_a cmp az_out az_dump vt ibias_sum avdd vss
+
+* bias master
+xbias_diode ibias_sum ibias_sum vss vss sg13_lv_nmos w=4u l=1u
+* 20 uA from the port, 5 uA/um density shared by the OTAs
+xbias_pn pbias ibias_sum vss vss sg13_lv_nmos w=4u l=1u
+xbias_pd pbias pbias avdd avdd sg13_lv_pmos w=16u l=1u
+* 20 uA into the PMOS master, 1.25 uA/um keeps the sources near 0.15 V saturation
+
+* input-side source and sink
+xfeed node_a pbias avdd avdd sg13_lv_pmos w=128u l=1u ng=8
+* I_f = 160 uA, 8 times the master
+xsink cmp ibias_sum vss vss sg13_lv_nmos w=28u l=1u ng=4
+* I_s = 140 uA, so I_off = I_f + I_k - I_s - I_dq = 20 uA
+
+* A loop reference
+xref_sink ref_a ibias_sum vss vss sg13_lv_nmos w=2u l=1u
+* 10 uA
+xref_res avdd ref_a vss rppd w=1u l=72u
+* 20 kohm, so node_a sits 0.2 V below avdd and I_f keeps its headroom
+xref_cap ref_a avdd cap_cmim w=26u l=26u
+* 1 pF, holds ref_a against the OTA input kickback
+
+* A OTA bias at one fifth density
+xbias_a nbias_a pbias avdd avdd sg13_lv_pmos w=1.6u l=1u
+xbias_ad nbias_a nbias_a vss vss sg13_lv_nmos w=2u l=1u
+* 2 uA into 2 um, 1 uA/um, so the A OTA draws about 21 uA
+
+* OUT and DUMP regulated cascodes
+xreg_out out out cmp vt az_out hold_out ibias_sum pbias avdd vss regulated_cascode
+xreg_dump dump dump dump_load vt az_dump hold_dump ibias_sum pbias avdd vss regulated_cascode
+xload_dump dump_load dump_load vss vss sg13_lv_nmos w=28u l=1u ng=4
+* dummy load, a diode near the comparator level over 20 to 140 uA
+
+* A regulated cascode
+xota_a ref_a node_a ref_a ref_a gate_a nbias_a avdd vss ota
+xcasc_a cmp gate_a node_a node_a sg13_lv_pmos w=200u l=0.5u ng=20
+xcomp_a avdd gate_a avdd avdd sg13_lv_pmos w=100u l=5u ng=10
+
+* wire loads from the ladder and to the comparator, estimated until extraction
+cwire_out out vss 200f
+cwire_dump dump vss 200f
+cwire_cmp cmp vss 100f
+cwire_node_a node_a vss 100f
+
+.ends summing_node
+
+* Regulated cascode, auto-zeroed through the auxiliary input with the loop closed
+* (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, section 5.2.2).
+* sense and src are one net in use, and the loop bench opens them apart.
+.subckt regulated_cascode sense src drain vt az hold nbias pbias avdd vss
+
+* keep-alive source
+xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
+* I_k = 20 uA, so the cascode never starves at code 0
+
+* amplifier and cascode
+xota vt in_sense vt hold gate nbias avdd vss ota
+xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
+* weak inversion up to 140 uA so the gate stays at 0.22 V or more, well tied to src
+
+* compensation
+xzero gate comp vss rppd w=1u l=7u
+* 2 kohm, a zero near the crossing buys back the phase of the ladder pole at code 1023,
+* small enough that the loop gain stays below one above the zero at code 0
+xcomp avdd comp avdd avdd sg13_lv_pmos w=300u l=5u ng=30
+* 12 pF to avdd, puts the crossing near the ladder pole at code 1023
+
+* auto-zero drivers
+xaz_n1 az_n az vss vss sg13_lv_nmos w=0.5u l=0.13u
+xaz_p1 az_n az avdd avdd sg13_lv_pmos w=1u l=0.13u
+xaz_n2 az_l az_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xaz_p2 az_l az_n avdd avdd sg13_lv_pmos w=1u l=0.13u
+* The main input moves back to sense two slow inverters after the hold switch opens,
+* so the store never samples the main loop's step.
+xaz_n3 az_d az_n vss vss sg13_lv_nmos w=0.5u l=1u
+xaz_p3 az_d az_n avdd avdd sg13_lv_pmos w=1u l=1u
+xaz_n4 az_dn az_d vss vss sg13_lv_nmos w=0.5u l=1u
+xaz_p4 az_dn az_d avdd avdd sg13_lv_pmos w=1u l=1u
+
+* auto-zero switches and store
+xsw_hold hold az_n sense avdd sg13_lv_pmos w=2u l=0.13u
+xdummy_hold hold az_l hold avdd sg13_lv_pmos w=1u l=0.13u
+* half-size dummy against the hold switch charge
+xhold hold vss cap_cmim w=63u l=63u
+* 6 pF, ten times the terminal at its auto-zero code (0.56 pF)
+xsw_in in_sense az_d sense avdd sg13_lv_pmos w=1u l=0.13u
+xsw_in_vt in_sense az_dn vt avdd sg13_lv_pmos w=1u l=0.13u
+
+.ends regulated_cascode
