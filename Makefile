@@ -1,9 +1,28 @@
-# Logic for d_cosim
+# katladdersar build and runs
+
+SIGNOFF ?= signoff
+CONFIG := signoff/katladdersar.toml
 
 all: build/sar.vvp
 
+# Compile the SAR logic for d_cosim
 build/sar.vvp: rtl/sar.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/sar.sv
 
-.PHONY: all
+# Run the measure tests
+test:
+	tclsh tests/all.tcl
+
+# Convert eight DC levels at the typical corner
+convert: all
+	$(SIGNOFF) sim $(CONFIG) convert --corner typical
+
+# Run every check of the sign-off configuration
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
+
+.PHONY: all test convert signoff clean

@@ -3,82 +3,81 @@
 .subckt ladder code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 top out dump avdd vss
 
 * Every unit, switch and termination device is the same PMOS. W/L = 24 leaves about
-* 0.13 V across the ladder at 120 uA. L = 4u holds the dL mismatch (2 nm per device) near
-* 0.05% and velocity saturation well below L, and the slice time constant stays near 3 ns
-* (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, sections 2.2 and 2.4).
-* Longer units are not better here, because gate leakage of the thin oxide grows with area
-* and already bends the major carry by 0.1 LSB at slow_cold, 0.8 LSB at typical and 3 LSB
-* at fast_hot. The n-well of every unit is tied to top, and the on-switch gate is at vss
-* like every unit gate.
+* 0.13 V across the ladder at 120 uA. L = 2u is the settling choice: the channel charge of
+* each switched unit and the capacitance behind out both fall with W L, and at 4 um the
+* MSB and bit-8 trials left 6 to 9 LSB at the strobe. The price is matching, since the
+* fixed 2 nm of length mismatch is 0.1% of a 2 um unit (Hammerschmied, CMOS A/D Converters
+* Using MOSFET-Only R-2R Ladders, sections 2.2 and 2.4). The n-well of every unit is tied
+* to top, and the on-switch gate is at vss like every unit gate.
 
 * slice 9
-xleg9 top vss m9 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out9 m9 gate_out9 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump9 m9 gate_dump9 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries9 top vss n8 top sg13_lv_pmos w=96u l=4u ng=8
+xleg9 top vss m9 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out9 m9 gate_out9 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump9 m9 gate_dump9 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries9 top vss n8 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 8
-xleg8 n8 vss m8 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out8 m8 gate_out8 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump8 m8 gate_dump8 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries8 n8 vss n7 top sg13_lv_pmos w=96u l=4u ng=8
+xleg8 n8 vss m8 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out8 m8 gate_out8 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump8 m8 gate_dump8 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries8 n8 vss n7 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 7
-xleg7 n7 vss m7 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out7 m7 gate_out7 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump7 m7 gate_dump7 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries7 n7 vss n6 top sg13_lv_pmos w=96u l=4u ng=8
+xleg7 n7 vss m7 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out7 m7 gate_out7 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump7 m7 gate_dump7 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries7 n7 vss n6 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 6
-xleg6 n6 vss m6 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out6 m6 gate_out6 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump6 m6 gate_dump6 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries6 n6 vss n5 top sg13_lv_pmos w=96u l=4u ng=8
+xleg6 n6 vss m6 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out6 m6 gate_out6 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump6 m6 gate_dump6 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries6 n6 vss n5 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 5
-xleg5 n5 vss m5 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out5 m5 gate_out5 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump5 m5 gate_dump5 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries5 n5 vss n4 top sg13_lv_pmos w=96u l=4u ng=8
+xleg5 n5 vss m5 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out5 m5 gate_out5 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump5 m5 gate_dump5 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries5 n5 vss n4 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 4
-xleg4 n4 vss m4 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out4 m4 gate_out4 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump4 m4 gate_dump4 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries4 n4 vss n3 top sg13_lv_pmos w=96u l=4u ng=8
+xleg4 n4 vss m4 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out4 m4 gate_out4 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump4 m4 gate_dump4 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries4 n4 vss n3 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 3
-xleg3 n3 vss m3 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out3 m3 gate_out3 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump3 m3 gate_dump3 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries3 n3 vss n2 top sg13_lv_pmos w=96u l=4u ng=8
+xleg3 n3 vss m3 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out3 m3 gate_out3 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump3 m3 gate_dump3 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries3 n3 vss n2 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 2
-xleg2 n2 vss m2 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out2 m2 gate_out2 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump2 m2 gate_dump2 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries2 n2 vss n1 top sg13_lv_pmos w=96u l=4u ng=8
+xleg2 n2 vss m2 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out2 m2 gate_out2 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump2 m2 gate_dump2 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries2 n2 vss n1 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 1
-xleg1 n1 vss m1 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out1 m1 gate_out1 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump1 m1 gate_dump1 dump top sg13_lv_pmos w=96u l=4u ng=8
-xseries1 n1 vss n0 top sg13_lv_pmos w=96u l=4u ng=8
+xleg1 n1 vss m1 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out1 m1 gate_out1 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump1 m1 gate_dump1 dump top sg13_lv_pmos w=48u l=2u ng=4
+xseries1 n1 vss n0 top sg13_lv_pmos w=48u l=2u ng=4
 
 * slice 0
-xleg0 n0 vss m0 top sg13_lv_pmos w=96u l=4u ng=8
-xsw_out0 m0 gate_out0 out top sg13_lv_pmos w=96u l=4u ng=8
-xsw_dump0 m0 gate_dump0 dump top sg13_lv_pmos w=96u l=4u ng=8
+xleg0 n0 vss m0 top sg13_lv_pmos w=48u l=2u ng=4
+xsw_out0 m0 gate_out0 out top sg13_lv_pmos w=48u l=2u ng=4
+xsw_dump0 m0 gate_dump0 dump top sg13_lv_pmos w=48u l=2u ng=4
 
 * termination, two units to dump
-xterm_a n0 vss nterm top sg13_lv_pmos w=96u l=4u ng=8
-xterm_b nterm vss dump top sg13_lv_pmos w=96u l=4u ng=8
+xterm_a n0 vss nterm top sg13_lv_pmos w=48u l=2u ng=4
+xterm_b nterm vss dump top sg13_lv_pmos w=48u l=2u ng=4
 
 * dummies, two at each end, held off
-xdummy0 top top top top sg13_lv_pmos w=96u l=4u ng=8
-xdummy1 top top top top sg13_lv_pmos w=96u l=4u ng=8
-xdummy2 top top top top sg13_lv_pmos w=96u l=4u ng=8
-xdummy3 top top top top sg13_lv_pmos w=96u l=4u ng=8
+xdummy0 top top top top sg13_lv_pmos w=48u l=2u ng=4
+xdummy1 top top top top sg13_lv_pmos w=48u l=2u ng=4
+xdummy2 top top top top sg13_lv_pmos w=48u l=2u ng=4
+xdummy3 top top top top sg13_lv_pmos w=48u l=2u ng=4
 
 * switch drivers, sized to swing a 3 pF switch gate in a few ns
 xdrv_n9 gate_out9 code9 vss vss sg13_lv_nmos w=2u l=0.13u

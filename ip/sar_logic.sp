@@ -18,13 +18,9 @@ alogic [clk_d rst_n_d comp_q_d comp_done_d]
 + d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d eoc_d] sar_rtl
 .model sar_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"] delay=150p
 
-* Delay track by 3 ns so it falls after the auto-zero switch has opened at F1.
-atrack track_d track_late sar_track_delay
-.model sar_track_delay d_buffer rise_delay=3n fall_delay=3n input_load=1p
-
 * Drive the outputs at the logic supply
 aout [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ track_late az_out_d az_dump_d strobe_d
++ track_d az_out_d az_dump_d strobe_d
 + d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d eoc_d]
 + [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + track az_out az_dump strobe

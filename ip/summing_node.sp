@@ -66,8 +66,8 @@ xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 xzero gate comp vss rppd w=1u l=7u
 * 2 kohm, a zero near the crossing buys back the phase of the ladder pole at code 1023,
 * small enough that the loop gain stays below one above the zero at code 0
-xcomp avdd comp avdd avdd sg13_lv_pmos w=300u l=5u ng=30
-* 12 pF to avdd, puts the crossing near the ladder pole at code 1023
+xcomp avdd comp avdd avdd sg13_lv_pmos w=150u l=5u ng=15
+* 6 pF to avdd, the least that keeps 55 degrees at slow_cold with the 2 um ladder
 
 * auto-zero drivers
 xaz_n1 az_n az vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -2,9 +2,18 @@
 
 .subckt track_hold vin track hold half avdd vss
 
+* Delay track by about 3 ns so the auto-zero switch of the summing node, which opens
+* on the same clock edge, is open before the hold starts.
+xptrack1 track_n track avdd avdd sg13_lv_pmos w=0.3u l=1u ng=1 $ weak stage, about 1.5 ns with its load
+xntrack1 track_n track vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xctrack1 vss track_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ gate load sets the stage delay
+xptrack2 track_late track_n avdd avdd sg13_lv_pmos w=0.3u l=1u ng=1 $ second weak stage
+xntrack2 track_late track_n vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xctrack2 vss track_late vss vss sg13_lv_nmos w=2u l=2u ng=1
+
 * delay chain from track
-xpdelay1 hold_1 track avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ about 0.4 ns a stage with its load
-xndelay1 hold_1 track vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xpdelay1 hold_1 track_late avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ about 0.4 ns a stage with its load
+xndelay1 hold_1 track_late vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xcdelay1 vss hold_1 vss vss sg13_lv_nmos w=1u l=1u ng=1 $ gate load sets the stage delay
 xpdelay2 track_2 hold_1 avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xndelay2 track_2 hold_1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
@@ -24,8 +33,8 @@ xcdelay5 vss hold_5 vss vss sg13_lv_nmos w=1u l=1u ng=1
 * lasts about 50 ns while track rising resets the stage at once. Sharing is
 * kept on until the V-I converter has settled, because the converter's input
 * pair moves charge onto half while it starts from zero.
-xplong1 hold_long track avdd avdd sg13_lv_pmos w=0.15u l=4u ng=1 $ weak pull-up sets the sharing time
-xnlong1 hold_long track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xplong1 hold_long track_late avdd avdd sg13_lv_pmos w=0.15u l=4u ng=1 $ weak pull-up sets the sharing time
+xnlong1 hold_long track_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xclong1 vss hold_long vss vss sg13_lv_nmos w=4u l=4u ng=1 $ gate load for about 60 ns at typical
 xplong2 track_long hold_long avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xnlong2 track_long hold_long vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -50,7 +50,7 @@ module sar (
             d         <= '0;
             eoc       <= 1'b0;
             odd       <= 1'b0;
-            track     <= 1'b0;
+            track     <= 1'b1;
             preset    <= 1'b0;
             az_enable <= 1'b0;
         end else begin
@@ -80,9 +80,10 @@ module sar (
     assign hold_code = preset || hold_late;
 
     // Gate auto-zero to the high half from R1 to F1. az_enable changes only
-    // on falling edges, so the pulse has no glitch.
-    assign az_out  = clk && az_enable && !odd;
-    assign az_dump = clk && az_enable && odd;
+    // on falling edges, so the pulse has no glitch. Both terminals are
+    // auto-zeroed throughout reset, so the stores start converged.
+    assign az_out  = (clk && az_enable && !odd) || !rst_n;
+    assign az_dump = (clk && az_enable && odd) || !rst_n;
 
     // Gate the strobe. It stays high through disabled cycles, which holds
     // the comparator preamp in reset there. The enable latch is open while
