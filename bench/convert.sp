@@ -22,18 +22,18 @@ vvref vref_source 0 0.6
 rvref vref_source vref 100
 
 * Step the input half a conversion before each level is tracked.
-* Conversion 1 settles the auto-zero stores at mid-scale; 2 to 9 convert the levels.
+* Conversions 1 to 4 let the auto-zero stores converge at mid-scale; 5 to 12 convert the levels.
 .param level1=0.13 level2=0.2 level3=0.3 level4=0.4 level5=0.48 level6=0.56 level7=0.63 level8=0.67
 vvin vin_source 0 pwl(
 + 0 0.4
-+ {first_f0+1*conv-conv/2} 0.4 {first_f0+1*conv-conv/2+1n} {level1}
-+ {first_f0+2*conv-conv/2} {level1} {first_f0+2*conv-conv/2+1n} {level2}
-+ {first_f0+3*conv-conv/2} {level2} {first_f0+3*conv-conv/2+1n} {level3}
-+ {first_f0+4*conv-conv/2} {level3} {first_f0+4*conv-conv/2+1n} {level4}
-+ {first_f0+5*conv-conv/2} {level4} {first_f0+5*conv-conv/2+1n} {level5}
-+ {first_f0+6*conv-conv/2} {level5} {first_f0+6*conv-conv/2+1n} {level6}
-+ {first_f0+7*conv-conv/2} {level6} {first_f0+7*conv-conv/2+1n} {level7}
-+ {first_f0+8*conv-conv/2} {level7} {first_f0+8*conv-conv/2+1n} {level8} )
++ {first_f0+4*conv-conv/2} 0.4 {first_f0+4*conv-conv/2+1n} {level1}
++ {first_f0+5*conv-conv/2} {level1} {first_f0+5*conv-conv/2+1n} {level2}
++ {first_f0+6*conv-conv/2} {level2} {first_f0+6*conv-conv/2+1n} {level3}
++ {first_f0+7*conv-conv/2} {level3} {first_f0+7*conv-conv/2+1n} {level4}
++ {first_f0+8*conv-conv/2} {level4} {first_f0+8*conv-conv/2+1n} {level5}
++ {first_f0+9*conv-conv/2} {level5} {first_f0+9*conv-conv/2+1n} {level6}
++ {first_f0+10*conv-conv/2} {level6} {first_f0+10*conv-conv/2+1n} {level7}
++ {first_f0+11*conv-conv/2} {level7} {first_f0+11*conv-conv/2+1n} {level8} )
 rvin vin_source vin 1k
 
 * output loads
@@ -54,7 +54,7 @@ xadc vin vref clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc avdd dvdd 0 katladders
 .control
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.comp_q) v(xadc.comp_done) i(vavdd) i(vdvdd) v(vin)
-tran 1n 20.4u
+tran 1n 26.27u
 
 let half = 0.5*maximum(v(eoc))
 let per = 1/6e6
@@ -63,15 +63,15 @@ let conv = 12*per
 compose levels values 0.13 0.2 0.3 0.4 0.48 0.56 0.63 0.67
 
 * Average the supply current over the eight measured conversions
-let from = first_f0 + 1*conv
-let to = first_f0 + 9*conv
+let from = first_f0 + 4*conv
+let to = first_f0 + 12*conv
 meas tran supply_avdd avg i(vavdd) from=$&from to=$&to
 meas tran supply_dvdd avg i(vdvdd) from=$&from to=$&to
 
 * Read each code at the eoc that ends its conversion
 let j = 1
 repeat 8
-  let count = j + 2
+  let count = j + 5
   meas tran eoc_up when v(eoc)=$&half rise=$&count
   let look = eoc_up + 20e-9
   let value = 0

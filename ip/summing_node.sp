@@ -13,8 +13,8 @@ xbias_pd pbias pbias avdd avdd sg13_lv_pmos w=16u l=1u
 * input-side source and sink
 xfeed node_a pbias avdd avdd sg13_lv_pmos w=128u l=1u ng=8
 * I_f = 160 uA, 8 times the master
-xsink cmp ibias_sum vss vss sg13_lv_nmos w=25.5u l=1u ng=4
-* I_s = 127.5 uA. I_f runs about 8% short of its mirror ratio at typical, because its
+xsink cmp ibias_sum vss vss sg13_lv_nmos w=26.5u l=1u ng=4
+* I_s = 132.5 uA. I_f runs about 8% short of its mirror ratio at typical, because its
 * drain sits only 0.2 V below avdd, so this brings I_off = I_f + I_k - I_s - I_dq back
 * to about 20 uA and centres the codes on 0.1 to 0.7 V.
 
