@@ -7,10 +7,10 @@ Ladder
 ------
 
 Unit size
-   Every unit, switch and termination device is one PMOS, 96 um by 4 um in eight fingers. W/L = 24 puts about 0.12 V across the ladder at 120 uA. The kit's mismatch model carries 2.2 mV um of threshold mismatch, 0.33 % um of current-factor mismatch and a fixed 2 nm of length mismatch per device, so the length term alone is 0.05 % at L = 4 um and sets the length.
+   Every unit, switch and termination device is one PMOS, 48 um by 2 um in four fingers. W/L = 24 puts about 0.12 V across the ladder at 120 uA. The kit's mismatch model carries 2.2 mV um of threshold mismatch, 0.33 % um of current-factor mismatch and a fixed 2 nm of length mismatch per device, so the length term is 0.05 % at L = 4 um and 0.1 % at L = 2 um. The first cut used 96 um by 4 um units for matching. They failed the settling of the summing node (see Settling below), so the unit was halved in both dimensions, which cuts its capacitance and switch charge by four.
 
 Ladder-alone Monte Carlo
-   ``ladder_mc`` forces ``out`` and ``dump`` to one voltage and prints the worst major-carry DNL. At slow_cold with 8 samples it gave 0.332, 0.267, 0.235, 0.192, 0.335, 0.374, 0.247 and 0.339 LSB, and the carry into bit 9 had a sigma of 0.26 LSB. These runs sized the unit.
+   ``ladder_mc`` forces ``out`` and ``dump`` to one voltage and prints the worst major-carry DNL. At slow_cold with 8 samples the 4 um unit gave 0.332, 0.267, 0.235, 0.192, 0.335, 0.374, 0.247 and 0.339 LSB (the carry into bit 9 had a sigma of 0.26 LSB). A 3 um unit gave 0.18 to 0.64 LSB, and the 2 um unit that the design now uses gives 0.16 to 1.03 LSB (sigma of the bit-9 carry 0.52 LSB), so one sample in eight misses 0.9 LSB. Settling and matching pull the unit length in opposite directions here (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, section 2.4), and 2 um was chosen because the converter must settle first.
 
 Gate leakage bends the transfer
    Thin-oxide gate current into the grounded gates grows with unit area, and the low slices leak as much as the high ones while they carry far less current. With the terminals forced, the nominal major-carry DNL was 0.13 LSB at slow_cold, 0.77 LSB at typical and 3.05 LSB at fast_hot (scratch runs). Shorter units (48 um by 2 um) gave 0.13 LSB at typical but match worse. The 4 um units were kept for the slow_cold DNL row. This is not fixed, and the fast_hot linearity will show it.
@@ -40,7 +40,31 @@ Compensation switched in auto-zero
    Disconnecting the compensation during auto-zero, to speed the auxiliary loop, left a floating node that broke every operating point, and was taken out again.
 
 Settling
-   ``summing_settle`` at typical leaves 5.7 LSB after the MSB trial and 9.4, 4.5, 2.5, 1.5 and 0.9 LSB at the lowest-current trial codes of bits 8 to 4, against 0.5 LSB. Each MSB switch edge kicks ``out`` by -40 mV and then +60 mV with about 0.55 pC of channel charge. With 6 pF of compensation the residues fall to 4.1, 2.9, 1.3, 0.7, 0.5 and 0.4 LSB, but the margin falls to 45 to 48 degrees. This is open.
+   With 4 um units and 12 pF of compensation, ``summing_settle`` at typical left 5.7 LSB after the MSB trial and 9.4, 4.5, 2.5, 1.5 and 0.9 LSB at the lowest-current trial codes of bits 8 to 4, against 0.5 LSB. The whole converter then made wrong decisions of 20 to 40 LSB. The bit-8 trial showed why: ``out`` fell 11 mV below ``vt`` after the switch edge and came back with a time constant of about 65 ns, because the OTA had to move a 12 pF node. Each MSB switch edge also kicked ``out`` by -40 mV and +60 mV with about 0.55 pC of channel charge.
+
+   The sweep below, all at typical in ``summing_settle`` and ``loop_summing``, chose 2 um units and 6 pF:
+
+   ==============  ===========  =========================  ====================
+   Unit            Compensation Largest residue, bits 9-4  Least phase margin
+   ==============  ===========  =========================  ====================
+   96 um x 4 um    12 pF        9.4 LSB                    63.6 degrees
+   72 um x 3 um    8 pF         1.5 LSB                    61.2 degrees
+   72 um x 3 um    6 pF         2.7 LSB                    53.2 degrees
+   48 um x 2 um    12 pF        7.7 LSB                    not run
+   48 um x 2 um    6 pF         0.22 LSB                   61.2 degrees
+   48 um x 2 um    4 pF         0.57 LSB                   45.0 degrees
+   ==============  ===========  =========================  ====================
+
+   The 2 um, 6 pF case keeps 57.1 degrees at slow_cold and 58.1 degrees at fast_hot. Slower switch drivers (1 um gate length) made the residue worse (16 LSB at bit 8), because the kick then lands later in the bit.
+
+Auto-zero stores after reset
+   The stores started at whatever the first operating point left on them, and one 83 ns auto-zero phase moves a store only part of the way, so the first conversions after reset saw 1 to 10 mV between ``out`` and ``dump``. The logic now closes both auto-zero switches and tracks the input throughout reset, so the stores start at their auto-zeroed voltages and the hold capacitor is defined.
+
+Offset current
+   The first whole conversion put 0.4 V at code 600 and 0.67 V at the top of the range, an offset of about +110 LSB. I_f runs about 8 % short of its mirror ratio because its drain sits only 0.2 V below ``avdd``, so I_off was near 8 uA instead of 20 uA. I_s at 127.5 uA gave -44 LSB, and 132.5 uA gives +5.6 LSB (``convert``, typical). The offset over corners follows that 0.2 V of headroom and is not bound: at fast_hot it was -45 LSB with I_s at 127.5 uA.
+
+Convergence after reset
+   With one conversion between reset and the first level, ``convert`` at typical gave a level error of 11.7 LSB, and with four it gives 4.5 LSB, with the levels that come first after reset furthest off. One 83 ns auto-zero phase leaves the store part of the way to its end value, and the store reached by the operating point in reset differs from the one that the short phases reach by about 100 mV. Making the auxiliary input four times stronger (a gain ratio of 4) did not help with one warm-up conversion (45 LSB). This is open: ``convert_typical`` is not met.
 
 Comparator
 ----------
@@ -66,6 +90,9 @@ Preamp current
 Track-and-hold, V-I converter and reference
 -------------------------------------------
 
+Hold after auto-zero
+   ``track`` and the auto-zero pulse fall on the same clock edge. The first integration delayed ``track`` by 3 ns in the logic's model, which no gate of the logic would do. The delay is now two weak inverters at the input of the track-and-hold, so the hold starts about 3 ns after the auto-zero switch of the summing node has opened.
+
 Input-pair kickback
    ``half`` moved by 2 mV while the V-I converter started from zero, because its input pair pushed charge onto the floating sharing capacitor. The pair is 2 um by 1 um with its wells tied to the tail, and sharing stays on for about 55 ns so the converter settles before ``half`` is cut off.
 
@@ -86,3 +113,10 @@ Bias core current
 
 Cascode headroom
    The mirror had 0.055 V across it at slow_cold. The cascode bias diode was resized and the cascode width doubled.
+
+Linearity sweep
+---------------
+
+The 1024-code sweep in conversion-like frames costs too much for CI. The whole converter simulates at about 60 time points a second of CPU (a 3 us run took 173 s at typical), and the ladder with its summing node at about 1.3 us of circuit time in 34 s (``summing_settle``). A frame of 12 clock cycles serves about ten codes, so 1024 codes take about 205 us of circuit time, that is about 90 minutes a sample at typical and more at slow_cold, and a 64-code slice about 6 minutes. These are estimates from the measured rates, and no frame slice was run.
+
+``linearity`` therefore sweeps the codes in DC. It auto-zeroes OUT at code 0 and DUMP at code 1023 in two operating points, holds each store at the voltage found, and sweeps the code with the summing node in conversion, reading the current that the ladder delivers into ``out``. Between two codes every code input moves linearly, so each point starts from the last. At typical with 8 samples it takes about 2 minutes; at slow_cold one sample takes about 5 minutes, and in the first slow_cold run with 8 samples one sample stopped on a failed operating point and one had not finished after 20 minutes. The sweep leaves out the dynamic effects that the frames would show (charge injection of the stores, the frames after code 1023 against those after code 0, and a skew of the auto-zero edge against the code edge), and those cases stay open.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each reviewer worked concrete cases by hand at the worst corner, with real loads, and reported only faults that could be shown. A second pass read the fixed plan for faults that the fixes brought in (rows 13 to 17). The table keeps each finding, the fix that the design carries, and the bench or test that covers it. Where the covering test is not built yet, it is listed in ``signoff/pending`` and the column says so.
+The plan was reviewed before any circuit was designed. Each reviewer worked concrete cases by hand at the worst corner, with real loads, and reported only faults that could be shown. A second pass read the fixed plan for faults that the fixes brought in (rows 13 to 17). The table keeps each finding, the fix that the design carries, and the bench or test that covers it. Where the covering test is not built yet, the column says so and ``signoff/pending`` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - A missing or extra ``done`` edge put the SAR register and pointer out of step with the state counter until reset.
      - moderate
      - The state counter presets the register to the MSB trial and the pointer to bit 9 between F0 and F1 of every conversion.
-     - Logic bench with a withheld and an extra ``done`` (pending, comes with the logic bench).
+     - Logic bench cases that withhold one ``done`` and add one. Not built yet; they come with the logic bench.
    * - 4
      - With an NMOS ladder the OUT cascode carried too little current near full scale to settle 50 to 120 pF of ladder capacitance with 55 degrees of margin.
      - serious
      - PMOS ladder fed from the top. The OUT cascode carries the ladder current plus a keep-alive current, so its g_m grows with the code as the capacitance does. DUMP is the same cascode into a dummy load.
-     - ``loop_summing`` at codes 0, 1111100000 and 1023 for OUT and DUMP; ``summing_settle`` for the MSB trial after auto-zero.
+     - ``loop_summing`` at codes 0, 1111100000 and 1023 for OUT and DUMP at every corner; ``summing_settle`` for the MSB trial after auto-zero, run at typical while the ladder was sized.
    * - 5
      - Auto-zero began on the edge of a 40 mV code step, so the stored error was 1.3 to 3.4 mV and depended on the previous conversion.
      - serious
      - The code changes half a cycle before each auto-zero phase; OUT and DUMP are auto-zeroed in alternate conversions; the hold capacitor is ten times the terminal capacitance or more.
-     - ``linearity`` case comparing frames after code 1023 and code 0 at slow_cold (pending with the linearity sweep).
+     - A ``linearity`` case comparing frames after code 1023 and code 0 at slow_cold. Not built yet, because the sweep runs in DC (see the design notes); ``convert`` alternates the auto-zeroed terminal in every conversion.
    * - 6
      - Comparator noise of the two folded sources alone reached 0.26 to 0.32 LSB, and the OTA noise at the terminals was left out.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - No input pair covers held voltages from 0.41 to 0.72 V at slow_cold.
      - serious
      - The held voltage is halved by charge sharing and a PMOS-input op-amp forces it at the midpoint of R_in; the reference op-amp forces vref/2 at the midpoint of R_ref.
-     - ``vi_dc`` sweep in 25 mV steps; ``convert`` levels between 0.46 and 0.65 V.
+     - ``vi_dc`` sweep in 25 mV steps, run at typical, slow_cold and fast_hot while the block was sized; ``convert`` levels at 0.48, 0.56 and 0.63 V.
    * - 9
      - At slow_cold the transmission gate conducts weakly from 0.46 to 0.65 V, and a gate sized for it puts a signal-dependent pedestal on the hold capacitor.
      - moderate
      - Bottom-plate sampling with half-size dummies.
-     - ``hold`` bench of held error against input.
+     - ``hold`` bench of held error against input, run at typical, slow_cold and fast_hot while the block was sized.
    * - 10
      - One OTA could not sense both the terminals and ``node_a``, and the preamp's input range missed ``cmp`` at slow_cold.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - The CPU time of the 1024-code sweep with 8 samples was not bounded.
      - moderate
      - A 64-code slice is timed first and the cost recorded.
-     - Timing record in the design notes.
+     - The cost estimate in the design notes, taken from the measured simulation rates; no frame slice was run.
    * - 13
      - A single-stage NMOS-input OTA could not pull the cascode gates to 0.15 to 0.2 V with ``out`` at 0.74 V.
      - serious
@@ -81,12 +81,12 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - Auto-zero, the MSB trial and ``track`` all moved on F1 in no defined order; a 1 ns overlap stores about 100 uV.
      - serious
      - Auto-zero ends at F1, ``track`` falls a few ns later, and the MSB trial waits for R2.
-     - ``linearity`` case that skews the auto-zero edge against the code edge (pending with the linearity sweep).
+     - A ``linearity`` case that skews the auto-zero edge against the code edge. Not built yet, for the same reason as row 5. The track-and-hold delays the hold by two inverters, so the order is set in the circuit.
    * - 15
      - The settling budget took one pole at the strobe, but the loop has two and the preamp integrates over the end of the bit.
      - moderate
      - Settling is budgeted per trial code as the window average of the two-pole response.
-     - ``summing_settle`` reports the integrated residue of the MSB trial and the lowest-current trial codes of bits 8 to 4.
+     - ``summing_settle`` reports the integrated residue of the MSB trial and the lowest-current trial codes of bits 8 to 4, run at typical while the ladder was sized (0.22 LSB at most).
    * - 16
      - At 0.1 V input a PMOS pair with a mirror load goes into triode and bows the V-I transfer by 1 to 2 LSB.
      - moderate
@@ -96,4 +96,4 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - The open transmission gate faced ``vin`` and ``vin``/2 for the whole conversion and leaked 0.5 to 8 LSB at fast_hot.
      - moderate
      - The sharing capacitor is disconnected after sharing.
-     - ``hold`` bench checks droop at fast_hot with 0.1 V in.
+     - ``hold`` bench droop at fast_hot with 0.1 V in (0.31 LSB over 2 us).

@@ -15,9 +15,30 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 ## Results
 
-RESULTS_TABLE
+Each figure names the bench, the corner and the commit of the run that made it. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
-Offset and gain error are untrimmed and reported, not bound. Every figure is from the schematic with estimated wire loads; no block is drawn yet. Rows that are not met are listed, each with its reason, in `signoff/pending`, which CI prints.
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| Level error of eight DC levels, typical | 2 LSB | 4.52 LSB | `convert`, typical, 29ddc35 | not met |
+| Level error at every corner | 2 LSB | fast_hot about 90 LSB, slow_cold no figure | `convert`, 519ae1e | not met |
+| Supply current | 0.85 mA | 0.832 mA | `convert`, typical, 29ddc35 | met |
+| Offset, gain error (not bound) | | +5.6 LSB, +0.48 % | `convert`, typical, 29ddc35 | reported |
+| Least q to done margin | | 0.80 ns | `convert`, typical, 29ddc35 | reported |
+| DNL, 8 samples, slow_cold | 0.9 LSB | 0.21 to 0.40 LSB in 4 samples, no figure in 4 | `linearity`, slow_cold, 519ae1e | not met |
+| INL, 8 samples, slow_cold | 1.5 LSB | 0.21 to 0.45 LSB in 4 samples, no figure in 4 | `linearity`, slow_cold, 519ae1e | not met |
+| DNL and INL, 8 samples, typical (no row) | | 0.26 to 0.71 LSB, 0.43 to 0.89 LSB | `linearity`, typical, aca0d8f | reported |
+| Summing-node phase margin | 55 deg | 61.2, 57.1, 58.1 deg | `loop_summing`, typical, slow_cold, fast_hot, 519ae1e | met |
+| V-I phase margin | 55 deg | 67.2, 71.7, 63.5 deg | `loop_vi`, typical, slow_cold, fast_hot, 519ae1e | met |
+| Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference`, typical, slow_cold, fast_hot, 519ae1e | met |
+| Start-up after a 10 us ramp | 5 us | 0 us at every corner | `startup`, 519ae1e | met |
+| Comparator noise, estimate from .noise | 0.25 LSB | 1.85, 1.52, 2.02 LSB | `comparator_noise`, typical, slow_cold, fast_hot, 519ae1e | not met |
+| SNDR on the model | 54 dB | no model yet | | not built |
+| Model INL against the transistors | 0.3 LSB | no model yet | | not built |
+| Logic bench, flow slack and routing | 0 | not built | | not built |
+
+A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends.
+
+Offset and gain error are untrimmed and reported, not bound. Every figure is from the schematic with estimated wire loads; no block is drawn yet. The converter does not yet meet its level error at typical, and the rows that are not met are listed, each with its reason, in `signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes.
 
 ## Getting started
 
