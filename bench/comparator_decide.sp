@@ -63,7 +63,7 @@ let period = 1/6e6
 let half = 0.5*maximum(v(avdd))
 meas tran supply_a avg i(vavdd) from=200n to=3.0u
 
-* Check each decision, its delay and the lead of q over done
+* Check each decision, its delay and the margin of q before done
 let wrong = 0
 let least_margin = 1
 let longest_decide = 0

@@ -94,7 +94,7 @@ repeat 6
   let j = j + 1
 end
 
-* Find the least lead of a change of q over done
+* Find the least margin of a change of q before done
 let least_margin = 1
 let k = 1
 repeat 60

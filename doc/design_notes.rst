@@ -64,13 +64,13 @@ Offset current
    The first whole conversion put 0.4 V at code 600 and 0.67 V at the top of the range, an offset of about +110 LSB. I_f runs about 8 % short of its mirror ratio because its drain sits only 0.2 V below ``avdd``, so I_off was near 8 uA instead of 20 uA. I_s at 127.5 uA gave -44 LSB, and 132.5 uA gives +5.6 LSB (``convert``, typical). The offset over corners follows that 0.2 V of headroom and is not bound: at fast_hot it was -45 LSB with I_s at 127.5 uA.
 
 Convergence after reset
-   With one conversion between reset and the first level, ``convert`` at typical gave a level error of 11.7 LSB, and with four it gives 4.5 LSB, with the levels that come first after reset furthest off. One 83 ns auto-zero phase leaves the store part of the way to its end value, and the store reached by the operating point in reset differs from the one that the short phases reach by about 100 mV. Making the auxiliary input four times stronger (a gain ratio of 4) did not help with one warm-up conversion (45 LSB). This is open: ``convert_typical`` is not met.
+   With one conversion between reset and the first level, ``convert`` at typical gave a level error of 11.7 LSB, and with four it gives 4.5 LSB, with the levels that come first after reset furthest off. One 83 ns auto-zero phase leaves the store part of the way to its end value, and the store reached by the operating point in reset differs from the one that the short phases reach by about 100 mV. Making the auxiliary input four times stronger (a gain ratio of 4) did not help with one warm-up conversion (45 LSB). A scratch run of ``convert`` at typical with the levels in reverse order (0.67 V first) gave 977, 912, 793, 656, 519, 348, 176 and 59, a level error of 3 LSB, where the same levels in rising order gave 4.5 LSB. The 0.3 V level came out at 348 late in the run and at 344 early in it, so the error follows the number of conversions since reset, not the level. This is open: ``convert_typical`` is not met.
 
 Comparator
 ----------
 
-Repeated helper subcircuits
-   The comparator's gates were first written as small subcircuits in the same file. The sign-off netlist takes the listed cell's subcircuit from its own file and the deck's copy of the file as well, so the helpers were defined twice. The gates are written out as transistors.
+Repeated gate subcircuits
+   The comparator's gates were first written as small subcircuits in the same file. The sign-off netlist takes the listed cell's subcircuit from its own file and the deck's copy of the file as well, so the gate subcircuits were defined twice. The gates are written out as transistors.
 
 Input level
    A 10 um by 1 um diode unit put ``cmp`` at 0.275 V at typical, and 3 um by 1 um still gave 0.315 V at fast_hot. The unit is 4 um by 2 um.
