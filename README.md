@@ -20,7 +20,7 @@ Each figure names the bench, the corner and the commit of the run that made it. 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | Level error of eight DC levels, typical | 2 LSB | 4.52 LSB | `convert`, typical, 29ddc35 | not met |
-| Level error at every corner | 2 LSB | fast_hot about 90 LSB, slow_cold no figure | `convert`, 519ae1e | not met |
+| Level error at every corner | 2 LSB | fast_hot 48.4 LSB (offset -48 LSB clips the 0.13 V level, gain error -5.9 %), slow_cold no figure | `convert`, fast_hot and slow_cold, 29ddc35 | not met |
 | Supply current | 0.85 mA | 0.832 mA | `convert`, typical, 29ddc35 | met |
 | Offset, gain error (not bound) | | +5.6 LSB, +0.48 % | `convert`, typical, 29ddc35 | reported |
 | Least q to done margin | | 0.80 ns | `convert`, typical, 29ddc35 | reported |
