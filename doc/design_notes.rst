@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while the blocks were sized, with its cause and its fix, and the runs that sized the ladder. Figures name the bench and corner that made them. Runs marked "scratch" were made outside the committed benches while a block was sized and are not repeated in CI.
+These notes keep each design failure met while the blocks were sized, with its cause and its fix, and the runs that sized the ladder. Figures name the bench and corner that made them. They were made on the schematics between commits 9b137a9 and 29ddc35 while the blocks were sized, and the README's table names the commit of each figure that the sign-off rows judge. Runs marked "scratch" were made outside the committed benches and are not repeated in CI.
 
 Ladder
 ------

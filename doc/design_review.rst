@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each reviewer worked concrete cases by hand at the worst corner, with real loads, and reported only faults that could be shown. A second pass read the fixed plan for faults that the fixes brought in (rows 13 to 17). The table keeps each finding, the fix that the design carries, and the bench or test that covers it. Where the covering test is not built yet, the column says so and ``signoff/pending`` lists it.
+The plan was reviewed before any circuit was designed. Each reviewer worked concrete cases by hand at the worst corner, with real loads, and reported only faults that could be shown. A second pass read the fixed plan for faults that the fixes brought in (rows 13 to 17). The table keeps each finding, the fix that the design carries, and the bench or test that covers it. Where the covering test is not built yet, the column says so and ``signoff/pending`` lists it. Figures in the table come from block benches run while the blocks were sized, between commits 9b137a9 and 29ddc35.
 
 .. list-table::
    :header-rows: 1
