@@ -79,7 +79,8 @@ xdummy1 top top top top sg13_lv_pmos w=48u l=2u ng=4
 xdummy2 top top top top sg13_lv_pmos w=48u l=2u ng=4
 xdummy3 top top top top sg13_lv_pmos w=48u l=2u ng=4
 
-* switch drivers, sized to swing a 3 pF switch gate in a few ns
+* switch drivers, sized to swing a 0.7 pF switch gate (48 um by 2 um) in about a ns;
+* slower drivers (1 um gate length) left 16 LSB at the bit-8 trial in summing_settle
 xdrv_n9 gate_out9 code9 vss vss sg13_lv_nmos w=2u l=0.13u
 xdrv_p9 gate_out9 code9 avdd avdd sg13_lv_pmos w=4u l=0.13u
 xbuf_n9 gate_dump9 gate_out9 vss vss sg13_lv_nmos w=2u l=0.13u
