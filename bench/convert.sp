@@ -3,9 +3,12 @@ convert: eight DC levels through 1 kohm at 500 kS/s
 
 .param vddd={vdd}
 .param per={1/6meg}
-* F0 of the first whole conversion after reset, and the conversion period
-.param first_f0={13*per}
 .param conv={12*per}
+* Reset is released at 201 ns and synchronised at the second rising edge (417 ns),
+* which stands for R0 of conversion 0. Conversions 0 to 3 settle the auto-zero
+* stores with eoc low, and conversions 4 to 11 are measured.
+.param start={2.5*per}
+.param first={start+4*conv}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -21,19 +24,20 @@ rrst rst_source rst_n 1k
 vvref vref_source 0 0.6
 rvref vref_source vref 100
 
-* Step the input half a conversion before each level is tracked.
-* Conversions 1 to 4 let the auto-zero stores converge at mid-scale; 5 to 12 convert the levels.
-.param level1=0.13 level2=0.2 level3=0.3 level4=0.4 level5=0.48 level6=0.56 level7=0.63 level8=0.67
+* Alternate low and high levels, so every measured level follows a step of 0.23 V or more.
+* Each level is applied half a conversion before its track phase starts at F0.
+* 0.4 V sits at the MSB decision, and its ideal code (512) is even.
+.param level1=0.13 level2=0.48 level3=0.2 level4=0.56 level5=0.3 level6=0.67 level7=0.4 level8=0.63
 vvin vin_source 0 pwl(
-+ 0 0.4
-+ {first_f0+4*conv-conv/2} 0.4 {first_f0+4*conv-conv/2+1n} {level1}
-+ {first_f0+5*conv-conv/2} {level1} {first_f0+5*conv-conv/2+1n} {level2}
-+ {first_f0+6*conv-conv/2} {level2} {first_f0+6*conv-conv/2+1n} {level3}
-+ {first_f0+7*conv-conv/2} {level3} {first_f0+7*conv-conv/2+1n} {level4}
-+ {first_f0+8*conv-conv/2} {level4} {first_f0+8*conv-conv/2+1n} {level5}
-+ {first_f0+9*conv-conv/2} {level5} {first_f0+9*conv-conv/2+1n} {level6}
-+ {first_f0+10*conv-conv/2} {level6} {first_f0+10*conv-conv/2+1n} {level7}
-+ {first_f0+11*conv-conv/2} {level7} {first_f0+11*conv-conv/2+1n} {level8} )
++ 0 0.67
++ {first+0.5*per-conv/2} 0.67 {first+0.5*per-conv/2+1n} {level1}
++ {first+0.5*per+conv/2} {level1} {first+0.5*per+conv/2+1n} {level2}
++ {first+0.5*per+3*conv/2} {level2} {first+0.5*per+3*conv/2+1n} {level3}
++ {first+0.5*per+5*conv/2} {level3} {first+0.5*per+5*conv/2+1n} {level4}
++ {first+0.5*per+7*conv/2} {level4} {first+0.5*per+7*conv/2+1n} {level5}
++ {first+0.5*per+9*conv/2} {level5} {first+0.5*per+9*conv/2+1n} {level6}
++ {first+0.5*per+11*conv/2} {level6} {first+0.5*per+11*conv/2+1n} {level7}
++ {first+0.5*per+13*conv/2} {level7} {first+0.5*per+13*conv/2+1n} {level8} )
 rvin vin_source vin 1k
 
 * output loads
@@ -53,27 +57,47 @@ xadc vin vref clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc avdd dvdd 0 katladders
 
 .control
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xadc.comp_q) v(xadc.comp_done) i(vavdd) i(vdvdd) v(vin)
-tran 1n 26.27u
++ v(xadc.comp_q) v(xadc.comp_done) v(xadc.strobe) i(vavdd) i(vdvdd)
++ v(xadc.out) v(xadc.dump) v(xadc.cmp) v(xadc.xcomparator.pa) v(xadc.xcomparator.pb)
+tran 1n 24.7u
 
 let half = 0.5*maximum(v(eoc))
 let per = 1/6e6
-let first_f0 = 13*per
 let conv = 12*per
-compose levels values 0.13 0.2 0.3 0.4 0.48 0.56 0.63 0.67
+let first = 2.5*per + 4*conv
+let last = first + 8*conv
+let broken = 0
+compose levels values 0.13 0.48 0.2 0.56 0.3 0.67 0.4 0.63
+
+* Add the SAR logic's current, which d_cosim does not draw from dvdd. Until the
+* flow's power report at 6 MHz serves, this is the 20 uA that the current budget
+* books for the logic, an estimate.
+let logic_estimate = 20e-6
 
 * Average the supply current over the eight measured conversions
-let from = first_f0 + 4*conv
-let to = first_f0 + 12*conv
-meas tran supply_avdd avg i(vavdd) from=$&from to=$&to
-meas tran supply_dvdd avg i(vdvdd) from=$&from to=$&to
+meas tran supply_avdd avg i(vavdd) from=$&first to=$&last
+meas tran supply_dvdd avg i(vdvdd) from=$&first to=$&last
+
+* Check that eoc stays low through the warm-up conversions
+meas tran eoc_warm max v(eoc) from=0 to=$&first
+if eoc_warm gt half
+  echo "convert: eoc rose before the first valid conversion"
+  let broken = 1
+end
 
 * Read each code at the eoc that ends its conversion
+* eoc must rise at R1 of the next conversion, half a cycle after d moves.
 let j = 1
 repeat 8
-  let count = j + 5
-  meas tran eoc_up when v(eoc)=$&half rise=$&count
-  let look = eoc_up + 20e-9
+  let expect = first + j*conv + per
+  let window_from = expect - 5e-9
+  let eoc_up = 0
+  meas tran eoc_up when v(eoc)=$&half rise=1 td=$&window_from
+  if abs(eoc_up - expect) gt 5e-9
+    echo "convert: eoc of conversion $&j missing at $&expect"
+    let broken = 1
+  end
+  let look = expect - 0.5*per + 20e-9
   let value = 0
   let weight = 512
   foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
@@ -85,31 +109,77 @@ repeat 8
   end
   let level_$&j = levels[j - 1]
   let code_$&j = value
-  print level_$&j code_$&j
+  if broken eq 0
+    print level_$&j code_$&j
+  end
   let j = j + 1
 end
 
-* Find the least margin of a change of q before done
+* Check every decision of the measured conversions: each strobe from R3 to the next R0
+* must give one done within 20 ns, and q must settle before it.
 let least_margin = 1
-let k = 1
-repeat 100
-  meas tran done_up when v(xadc.comp_done)=$&half rise=$&k td=300n
-  let before = done_up - 15e-9
-  let after = done_up + 2e-9
-  meas tran q_before find v(xadc.comp_q) at=$&before
-  meas tran q_after find v(xadc.comp_q) at=$&after
-  if (q_before gt half) ne (q_after gt half)
-    meas tran q_change when v(xadc.comp_q)=$&half cross=1 td=$&before
+let terminal_worst = 0
+let done_count = 0
+let j = 0
+repeat 8
+  let k = 3
+  repeat 10
+    let strobe_at = first + j*conv + k*per
+    let window_from = strobe_at - 1e-9
+    let done_up = 0
+    meas tran done_up when v(xadc.comp_done)=$&half rise=1 td=$&window_from
+    if (done_up lt strobe_at) or (done_up gt strobe_at + 20e-9)
+      echo "convert: no done within 20 ns of the strobe at $&strobe_at"
+      let broken = 1
+    else
+      let done_count = done_count + 1
+    end
+    let before = strobe_at - 2e-9
+    let after = done_up + 2e-9
+    meas tran q_before find v(xadc.comp_q) at=$&before
+    meas tran q_after find v(xadc.comp_q) at=$&after
+    let q_change = before
+    if (q_before gt half) ne (q_after gt half)
+      meas tran q_change when v(xadc.comp_q)=$&half cross=1 td=$&before
+    end
     if done_up - q_change lt least_margin
       let least_margin = done_up - q_change
     end
+    meas tran out_at find v(xadc.out) at=$&before
+    meas tran dump_at find v(xadc.dump) at=$&before
+    if abs(out_at - dump_at) gt terminal_worst
+      let terminal_worst = abs(out_at - dump_at)
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let j = j + 1
 end
 
+* Check the MSB start: the preamp leaves reset at F2 with pa and pb together
+let preamp_worst = 0
+let j = 0
+repeat 8
+  let f2 = first + j*conv + 2.5*per + 2e-9
+  meas tran pa_at find v(xadc.xcomparator.pa) at=$&f2
+  meas tran pb_at find v(xadc.xcomparator.pb) at=$&f2
+  if abs(pa_at - pb_at) gt preamp_worst
+    let preamp_worst = abs(pa_at - pb_at)
+  end
+  let j = j + 1
+end
+
+* Find the least headroom of the OUT cascode
+let out_cmp = v(xadc.out) - v(xadc.cmp)
+meas tran out_minus_cmp_v min out_cmp from=$&first to=$&last
+
 * Report
-let q_to_done_ns = least_margin*1e9
-let supply_ma = -(supply_avdd + supply_dvdd)*1e3
-print q_to_done_ns supply_ma
+if broken eq 0
+  let q_to_done_ns = least_margin*1e9
+  let terminal_uv = terminal_worst*1e6
+  let preamp_start_mv = preamp_worst*1e3
+  let supply_ma = -(supply_avdd + supply_dvdd)*1e3 + logic_estimate*1e3
+  let logic_ma_estimate = logic_estimate*1e3
+  print done_count q_to_done_ns terminal_uv preamp_start_mv out_minus_cmp_v supply_ma logic_ma_estimate
+end
 .endc
 .end

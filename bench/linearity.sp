@@ -104,17 +104,24 @@ dc vcode 0 1023 0.5
 let ladder_out = i(vsense_out)
 
 * Keep the whole codes and write the transfer
-let picked = vector(1024)
-let k = 0
-while k lt 1024
-  let picked[k] = ladder_out[2*k]
-  let k = k + 1
+* A sweep that stopped early writes no transfer, so the measure fails. Codes
+* start flat at -1 A, which no ladder transfer can pass for.
+let points = length(ladder_out)
+if points eq 2047
+  let picked = vector(1024)*0 - 1
+  let k = 0
+  while k lt 1024
+    let picked[k] = ladder_out[2*k]
+    let k = k + 1
+  end
+  let code = vector(1024)
+  let ladder_current = picked
+  setscale code
+  wrdata transfer.txt ladder_current
+  let full_scale_ua = (ladder_current[1023] - ladder_current[0])*1e6
+  print full_scale_ua
+else
+  echo "linearity: the sweep stopped after $&points of 2047 points"
 end
-let code = vector(1024)
-let ladder_current = picked
-setscale code
-wrdata transfer.txt ladder_current
-let full_scale_ua = (ladder_current[1023] - ladder_current[0])*1e6
-print full_scale_ua
 .endc
 .end

@@ -27,16 +27,27 @@ echo "ramping the supply over 10 us"
 tran 5n 40u 0 20n
 
 * Find the last time each current sits outside 1% of its final value
+* Each final value must lie within 10% of its design value (120 uA into the
+* ladder, 10, 20 and 10 uA of bias), so a dead or wrong core gives no figure.
+compose designs values 120e-6 10e-6 20e-6 10e-6
 let latest = 0
+let wrong = 0
+let index = 0
 foreach current i(vladder) i(vsensevi) i(vsensesum) i(vsensecmp)
-  let wave = $current
+  let wave = abs($current)
   let final = wave[length(wave) - 1]
+  let design = designs[index]
   let outside = abs(wave / final - 1) gt 0.01
   let last_out = vecmax(time * outside)
-  echo "$current final $&final A, last outside 1% at $&last_out s"
+  echo "$current final $&final A against $&design A, last outside 1% at $&last_out s"
+  if abs(final / design - 1) gt 0.1
+    echo "startup: $current ends more than 10% from its design value"
+    let wrong = wrong + 1
+  end
   if last_out > latest
     let latest = last_out
   end
+  let index = index + 1
 end
 let settle_from_start_us = latest * 1e6
 let settle_us = (latest - 10e-6) * 1e6
@@ -44,7 +55,9 @@ echo "settle_from_start_us = $&settle_from_start_us"
 if settle_us < 0
   let settle_us = 0
 end
-echo "settle_us = $&settle_us"
+if wrong eq 0
+  echo "settle_us = $&settle_us"
+end
 
 * Check that the start-up device is released at the end
 let start_v = v(xref.start)[length(time) - 1]

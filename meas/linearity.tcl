@@ -24,7 +24,9 @@ proc linearity::read_figures {path} {
 }
 
 # Read a transfer file: one line a code, "code current", codes from 0 in order
-proc linearity::read_transfer {path} {
+# The file must hold exactly the wanted number of codes, so a sweep that
+# stopped at a line boundary fails.
+proc linearity::read_transfer {path {wanted 1024}} {
     variable number
     set handle [open $path r]
     set text [read $handle]
@@ -46,8 +48,8 @@ proc linearity::read_transfer {path} {
         incr expected
     }
     set count [llength $currents]
-    if {$count < 4 || ($count & ($count - 1)) != 0} {
-        error "$path: $count codes, not a whole power of two"
+    if {$count != $wanted} {
+        error "$path: $count codes where $wanted were expected"
     }
     return $currents
 }

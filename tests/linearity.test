@@ -21,10 +21,10 @@ proc run_script {script argument} {
 }
 
 # Write an ideal ladder transfer with a step added from one code on
-proc write_transfer {path step_code step_lsb} {
+proc write_transfer {path step_code step_lsb {count 1024}} {
     set unit 117.1875e-9
     set handle [open $path w]
-    for {set code 0} {$code < 1024} {incr code} {
+    for {set code 0} {$code < $count} {incr code} {
         set current [expr {$code * $unit + ($code >= $step_code ? $step_lsb * $unit : 0.0)}]
         puts $handle "$code $current"
     }
@@ -81,6 +81,14 @@ test dnl-worst-either-order {the larger of two unequal steps wins in either orde
 test transfer-truncated {a transfer cut short fails} -body {
     lassign [run_script dnl_inl.tcl [file join $here cases transfer_truncated.txt]] status output
     list $status [string match {*unreadable line*} $output]
+} -result {1 1}
+
+test transfer-half {a transfer that stops at a line boundary after 512 codes fails} -setup {
+    set path [makeFile {} half.txt]
+    write_transfer $path 300 0.5 512
+} -body {
+    lassign [run_script dnl_inl.tcl $path] status output
+    list $status [string match {*512 codes where 1024 were expected*} $output]
 } -result {1 1}
 
 test transfer-garbled {a garbled current fails} -body {

@@ -63,7 +63,7 @@ Run the tests of the measurement scripts:
 | `clk` | in | Bit clock, 6 MHz, 50 % duty |
 | `rst_n` | in | Reset, active low |
 | `d9` to `d0` | out | Result, MSB first, updated at the falling clock edge that starts a conversion |
-| `eoc` | out | High for one clock cycle when `d` is updated |
+| `eoc` | out | High for one clock cycle from the rising edge half a cycle after `d` is updated |
 | `avdd` | supply | Analog supply, 1.08 to 1.32 V |
 | `dvdd` | supply | Logic supply, equal to `avdd` |
 | `vss` | ground | |
@@ -74,14 +74,16 @@ A conversion takes 12 clock cycles, from rising edge R0 to the next R0. F0 is th
 
 | Edge | Action |
 |---|---|
-| R0 | The comparator decides bit 0 of the previous conversion. |
-| F0 | `d` and `eoc` are updated and tracking starts. The ladder code goes to all zeros in even conversions and all ones in odd ones, and the SAR register is preset to the MSB trial. |
-| R1 | Auto-zero of the OUT terminal (even conversions) or the DUMP terminal (odd). |
+| R0 | The comparator decides bit 0 of the previous conversion. On that decision's `done` the ladder code goes to all zeros in even conversions and all ones in odd ones. |
+| F0 | `d` is updated and tracking starts. Auto-zero of the OUT terminal (even conversions) or the DUMP terminal (odd) starts, and the SAR register is preset to the MSB trial. |
+| R1 | `eoc` rises, half a cycle after `d` moved. |
 | F1 | Auto-zero ends, then the track-and-hold holds and shares the held voltage. |
 | R2 | The MSB trial reaches the ladder. |
 | R3 to R11 | The comparator decides bits 9 to 1. |
 
-The SAR register is clocked by the comparator's `done`, so each trial reaches the ladder a few ns after its strobe. A decision that never comes leaves its bit at the trial value, and the preset at F0 keeps the next conversion exact.
+The comparator's strobe stays high from R0 to F2, which holds its preamp in reset, so the MSB is integrated from F2 to R3 like every other bit. The SAR register is clocked by the comparator's `done`, so each trial reaches the ladder a few ns after its strobe. A decision that never comes leaves its bit at the trial value, and the preset at F0 keeps the next conversion exact.
+
+Reset holds code 0 with both auto-zero switches closed, so OUT sits at its own auto-zero code and DUMP's store stays near its running value. The release of `rst_n` is synchronised to `clk` and acts as an R0. The first four conversions after it, two of each parity, settle the auto-zero stores with `eoc` low, so the first `eoc` reports the fifth conversion.
 
 ## Files
 
