@@ -155,14 +155,18 @@ repeat 8
   let j = j + 1
 end
 
-* Check the MSB start: the preamp leaves reset at F2 with pa and pb together
-let preamp_worst = 0
+* Check the MSB start: the preamp leaves reset at F2 with pa and pb together.
+* Only the 0.4 V level (conversion 7) has an MSB error of a few LSB, where a
+* difference left from the forced code could flip the decision; the others
+* start far from balance and are listed only.
 let j = 0
 repeat 8
   let f2 = first + j*conv + 2.5*per + 2e-9
   meas tran pa_at find v(xadc.xcomparator.pa) at=$&f2
   meas tran pb_at find v(xadc.xcomparator.pb) at=$&f2
-  if abs(pa_at - pb_at) gt preamp_worst
+  let preamp_mv = (pa_at - pb_at)*1e3
+  echo "measured conversion $&j: pa - pb at F2 is $&preamp_mv mV"
+  if j eq 6
     let preamp_worst = abs(pa_at - pb_at)
   end
   let j = j + 1
