@@ -6,12 +6,13 @@
 * supplies
 vavdd avdd 0 {vdd}
 
-* reference stand-in
-vvt vt_src 0 0.74
-rvt vt_src vt 10k
-cvt vt 0 10p
+* reference stand-in, two thirds of the supply behind the divider's 67 kohm
+vvt vt_src 0 {2*vdd/3}
+rvt vt_src vt 67k
+cvt vt 0 2p
 
-* codes and auto-zero, set per case
+* codes, set per case
+
 vsel9 sel9 0 0
 bcode9 code9_src 0 v={vdd}*v(sel9)
 rcode9 code9_src code9 1k
@@ -42,11 +43,15 @@ rcode1 code1_src code1 1k
 vsel0 sel0 0 0
 bcode0 code0_src 0 v={vdd}*v(sel0)
 rcode0 code0_src code0 1k
-vsel_az sel_az 0 0
-baz az_src 0 v={vdd}*v(sel_az)
-raz az_src az 1k
 
-* copy a, OUT loop opened at the amplifier input by 10 Mohm and 1 F
+* auto-zero controls, high or low for good
+* Each DUMP instance takes the larger held capacitor that the summing node gives DUMP.
+vaz_on az_on_src 0 {vdd}
+raz_on az_on_src az_on 1k
+vaz_off az_off_src 0 0
+raz_off az_off_src az_off 1k
+
+* copy a, OUT loop in conversion, opened at the main input
 * bias stand-in, the summing node's bias master at 20 uA
 isum_a avdd nbias_a 20u
 xnb_a nbias_a nbias_a 0 0 sg13_lv_nmos w=4u l=1u
@@ -60,13 +65,15 @@ cwire_dump_a dump_a 0 200f
 * comparator and dummy-load stand-ins
 xcmp_a cmp_a cmp_a 0 0 sg13_lv_nmos w=28u l=1u ng=4
 xdl_a dl_a dl_a 0 0 sg13_lv_nmos w=28u l=1u ng=4
-xreg_out_a sense_a out_a cmp_a vt az hold_reg_out_a nbias_a pbias_a avdd 0 regulated_cascode
-xreg_dump_a dump_a dump_a dl_a vt az hold_reg_dump_a nbias_a pbias_a avdd 0 regulated_cascode
+xreg_out_a sense_a out_a cmp_a vt az_off hold_out_a hold_out_a nbias_a pbias_a avdd 0 regulated_cascode
+xreg_dump_a dump_a dump_a dl_a vt az_off hold_dump_a hold_dump_a nbias_a pbias_a avdd 0 regulated_cascode held_side=64u
 rbreak_a out_a sense_a 10meg
 cbreak_a sense_a inject_a 1
 vinject_a inject_a 0 dc 0 ac 1
+rhold_out_a hold_out_a out_a 10meg
+rhold_dump_a hold_dump_a dump_a 10meg
 
-* copy b, DUMP loop opened at the amplifier input by 10 Mohm and 1 F
+* copy b, DUMP loop in conversion, opened at the main input
 * bias stand-in, the summing node's bias master at 20 uA
 isum_b avdd nbias_b 20u
 xnb_b nbias_b nbias_b 0 0 sg13_lv_nmos w=4u l=1u
@@ -80,26 +87,68 @@ cwire_dump_b dump_b 0 200f
 * comparator and dummy-load stand-ins
 xcmp_b cmp_b cmp_b 0 0 sg13_lv_nmos w=28u l=1u ng=4
 xdl_b dl_b dl_b 0 0 sg13_lv_nmos w=28u l=1u ng=4
-xreg_out_b out_b out_b cmp_b vt az hold_reg_out_b nbias_b pbias_b avdd 0 regulated_cascode
-xreg_dump_b sense_b dump_b dl_b vt az hold_reg_dump_b nbias_b pbias_b avdd 0 regulated_cascode
+xreg_out_b out_b out_b cmp_b vt az_off hold_out_b hold_out_b nbias_b pbias_b avdd 0 regulated_cascode
+xreg_dump_b sense_b dump_b dl_b vt az_off hold_dump_b hold_dump_b nbias_b pbias_b avdd 0 regulated_cascode held_side=64u
 rbreak_b dump_b sense_b 10meg
 cbreak_b sense_b inject_b 1
 vinject_b inject_b 0 dc 0 ac 1
+rhold_out_b hold_out_b out_b 10meg
+rhold_dump_b hold_dump_b dump_b 10meg
 
-* The stores hold the terminal level, as after a clean auto-zero. 10 Mohm on 6 pF acts
-* only well below the sweep and lets the operating point converge in conversion.
-rhold_out_a hold_reg_out_a out_a 10meg
-rhold_dump_a hold_reg_dump_a dump_a 10meg
-rhold_out_b hold_reg_out_b out_b 10meg
-rhold_dump_b hold_reg_dump_b dump_b 10meg
+* copy c, OUT loop in auto-zero, opened at the auxiliary input
+* bias stand-in, the summing node's bias master at 20 uA
+isum_c avdd nbias_c 20u
+xnb_c nbias_c nbias_c 0 0 sg13_lv_nmos w=4u l=1u
+xpn_c pbias_c nbias_c 0 0 sg13_lv_nmos w=4u l=1u
+xpd_c pbias_c pbias_c avdd avdd sg13_lv_pmos w=16u l=1u
+iref_c avdd top_c 120u
+rref_c top_c avdd 1meg
+xladder_c code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 top_c out_c dump_c avdd 0 ladder
+cwire_out_c out_c 0 200f
+cwire_dump_c dump_c 0 200f
+* comparator and dummy-load stand-ins
+xcmp_c cmp_c cmp_c 0 0 sg13_lv_nmos w=28u l=1u ng=4
+xdl_c dl_c dl_c 0 0 sg13_lv_nmos w=28u l=1u ng=4
+xreg_out_c out_c out_c cmp_c vt az_on hold_out_c aux_c nbias_c pbias_c avdd 0 regulated_cascode
+xreg_dump_c dump_c dump_c dl_c vt az_off hold_dump_c hold_dump_c nbias_c pbias_c avdd 0 regulated_cascode held_side=64u
+rbreak_c hold_out_c aux_c 10meg
+cbreak_c aux_c inject_c 1
+vinject_c inject_c 0 dc 0 ac 1
+rhold_dump_c hold_dump_c dump_c 10meg
+
+* copy d, DUMP loop in auto-zero, opened at the auxiliary input
+* bias stand-in, the summing node's bias master at 20 uA
+isum_d avdd nbias_d 20u
+xnb_d nbias_d nbias_d 0 0 sg13_lv_nmos w=4u l=1u
+xpn_d pbias_d nbias_d 0 0 sg13_lv_nmos w=4u l=1u
+xpd_d pbias_d pbias_d avdd avdd sg13_lv_pmos w=16u l=1u
+iref_d avdd top_d 120u
+rref_d top_d avdd 1meg
+xladder_d code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 top_d out_d dump_d avdd 0 ladder
+cwire_out_d out_d 0 200f
+cwire_dump_d dump_d 0 200f
+* comparator and dummy-load stand-ins
+xcmp_d cmp_d cmp_d 0 0 sg13_lv_nmos w=28u l=1u ng=4
+xdl_d dl_d dl_d 0 0 sg13_lv_nmos w=28u l=1u ng=4
+xreg_out_d out_d out_d cmp_d vt az_off hold_out_d hold_out_d nbias_d pbias_d avdd 0 regulated_cascode
+xreg_dump_d dump_d dump_d dl_d vt az_on hold_dump_d aux_d nbias_d pbias_d avdd 0 regulated_cascode held_side=64u
+rbreak_d hold_dump_d aux_d 10meg
+cbreak_d aux_d inject_d 1
+vinject_d inject_d 0 dc 0 ac 1
+rhold_out_d hold_out_d out_d 10meg
+
+* In conversion the stores hold the terminal level, as after a clean auto-zero. 10 Mohm on
+* the store acts only well below the sweep and lets the operating point converge.
 
 * Start every operating point near the working levels, so the loops never settle on a rail.
-.nodeset v(top_a)=0.86 v(out_a)=0.74 v(dump_a)=0.74 v(sense_a)=0.74 v(cmp_a)=0.4 v(dl_a)=0.4 v(xreg_out_a.gate)=0.3 v(xreg_dump_a.gate)=0.3
-+ v(top_b)=0.86 v(out_b)=0.74 v(dump_b)=0.74 v(sense_b)=0.74 v(cmp_b)=0.4 v(dl_b)=0.4 v(xreg_out_b.gate)=0.3 v(xreg_dump_b.gate)=0.3
+.nodeset v(top_a)=0.86 v(out_a)=0.74 v(dump_a)=0.74 v(cmp_a)=0.4 v(dl_a)=0.4 v(xreg_out_a.gate)=0.3 v(xreg_dump_a.gate)=0.3
++ v(top_b)=0.86 v(out_b)=0.74 v(dump_b)=0.74 v(cmp_b)=0.4 v(dl_b)=0.4 v(xreg_out_b.gate)=0.3 v(xreg_dump_b.gate)=0.3
++ v(top_c)=0.86 v(out_c)=0.74 v(dump_c)=0.74 v(cmp_c)=0.4 v(dl_c)=0.4 v(xreg_out_c.gate)=0.3 v(xreg_dump_c.gate)=0.3
++ v(top_d)=0.86 v(out_d)=0.74 v(dump_d)=0.74 v(cmp_d)=0.4 v(dl_d)=0.4 v(xreg_out_d.gate)=0.3 v(xreg_dump_d.gate)=0.3
 
 .control
 
-* code0, conversion
+* code0
 alter vsel0 = 0
 alter vsel1 = 0
 alter vsel2 = 0
@@ -110,29 +159,42 @@ alter vsel6 = 0
 alter vsel7 = 0
 alter vsel8 = 0
 alter vsel9 = 0
-alter vsel_az = 0
 ac dec 20 10k 1g
-let loop_out = -v(out_a)/v(sense_a)
-let phase_out = cph(loop_out)*180/pi
-meas ac ugf_out_conv_code0 when vdb(loop_out)=0 fall=1
-meas ac ph_out_conv_code0 find phase_out when vdb(loop_out)=0 fall=1
+let loop = -v(out_a)/v(sense_a)
+let phase = cph(loop)*180/pi
+meas ac ugf_out_conv_code0 when vdb(loop)=0 fall=1
+meas ac ph_out_conv_code0 find phase when vdb(loop)=0 fall=1
 let pm_out_conv_code0_deg = 180 + ph_out_conv_code0
 print pm_out_conv_code0_deg
 set pm_out_conv_code0_deg = $&pm_out_conv_code0_deg
-let loop_dump = -v(dump_b)/v(sense_b)
-let phase_dump = cph(loop_dump)*180/pi
-meas ac ugf_dump_conv_code0 when vdb(loop_dump)=0 fall=1
-meas ac ph_dump_conv_code0 find phase_dump when vdb(loop_dump)=0 fall=1
+let loop = -v(dump_b)/v(sense_b)
+let phase = cph(loop)*180/pi
+meas ac ugf_dump_conv_code0 when vdb(loop)=0 fall=1
+meas ac ph_dump_conv_code0 find phase when vdb(loop)=0 fall=1
 let pm_dump_conv_code0_deg = 180 + ph_dump_conv_code0
 print pm_dump_conv_code0_deg
 set pm_dump_conv_code0_deg = $&pm_dump_conv_code0_deg
+let loop = -v(hold_out_c)/v(aux_c)
+let phase = cph(loop)*180/pi
+meas ac ugf_out_az_code0 when vdb(loop)=0 fall=1
+meas ac ph_out_az_code0 find phase when vdb(loop)=0 fall=1
+let pm_out_az_code0_deg = 180 + ph_out_az_code0
+print pm_out_az_code0_deg
+set pm_out_az_code0_deg = $&pm_out_az_code0_deg
+let loop = -v(hold_dump_d)/v(aux_d)
+let phase = cph(loop)*180/pi
+meas ac ugf_dump_az_code0 when vdb(loop)=0 fall=1
+meas ac ph_dump_az_code0 find phase when vdb(loop)=0 fall=1
+let pm_dump_az_code0_deg = 180 + ph_dump_az_code0
+print pm_dump_az_code0_deg
+set pm_dump_az_code0_deg = $&pm_dump_az_code0_deg
 op
 let ota_out_code0_v = v(xreg_out_a.gate)
 let ota_tail_code0_v = v(xreg_out_a.xota.tail)
 let ota_dump_code0_v = v(xreg_dump_b.gate)
 print ota_out_code0_v ota_tail_code0_v ota_dump_code0_v
 
-* code992, conversion
+* code992
 alter vsel0 = 0
 alter vsel1 = 0
 alter vsel2 = 0
@@ -143,24 +205,37 @@ alter vsel6 = 1
 alter vsel7 = 1
 alter vsel8 = 1
 alter vsel9 = 1
-alter vsel_az = 0
 ac dec 20 10k 1g
-let loop_out = -v(out_a)/v(sense_a)
-let phase_out = cph(loop_out)*180/pi
-meas ac ugf_out_conv_code992 when vdb(loop_out)=0 fall=1
-meas ac ph_out_conv_code992 find phase_out when vdb(loop_out)=0 fall=1
+let loop = -v(out_a)/v(sense_a)
+let phase = cph(loop)*180/pi
+meas ac ugf_out_conv_code992 when vdb(loop)=0 fall=1
+meas ac ph_out_conv_code992 find phase when vdb(loop)=0 fall=1
 let pm_out_conv_code992_deg = 180 + ph_out_conv_code992
 print pm_out_conv_code992_deg
 set pm_out_conv_code992_deg = $&pm_out_conv_code992_deg
-let loop_dump = -v(dump_b)/v(sense_b)
-let phase_dump = cph(loop_dump)*180/pi
-meas ac ugf_dump_conv_code992 when vdb(loop_dump)=0 fall=1
-meas ac ph_dump_conv_code992 find phase_dump when vdb(loop_dump)=0 fall=1
+let loop = -v(dump_b)/v(sense_b)
+let phase = cph(loop)*180/pi
+meas ac ugf_dump_conv_code992 when vdb(loop)=0 fall=1
+meas ac ph_dump_conv_code992 find phase when vdb(loop)=0 fall=1
 let pm_dump_conv_code992_deg = 180 + ph_dump_conv_code992
 print pm_dump_conv_code992_deg
 set pm_dump_conv_code992_deg = $&pm_dump_conv_code992_deg
+let loop = -v(hold_out_c)/v(aux_c)
+let phase = cph(loop)*180/pi
+meas ac ugf_out_az_code992 when vdb(loop)=0 fall=1
+meas ac ph_out_az_code992 find phase when vdb(loop)=0 fall=1
+let pm_out_az_code992_deg = 180 + ph_out_az_code992
+print pm_out_az_code992_deg
+set pm_out_az_code992_deg = $&pm_out_az_code992_deg
+let loop = -v(hold_dump_d)/v(aux_d)
+let phase = cph(loop)*180/pi
+meas ac ugf_dump_az_code992 when vdb(loop)=0 fall=1
+meas ac ph_dump_az_code992 find phase when vdb(loop)=0 fall=1
+let pm_dump_az_code992_deg = 180 + ph_dump_az_code992
+print pm_dump_az_code992_deg
+set pm_dump_az_code992_deg = $&pm_dump_az_code992_deg
 
-* code1023, conversion
+* code1023
 alter vsel0 = 1
 alter vsel1 = 1
 alter vsel2 = 1
@@ -171,124 +246,53 @@ alter vsel6 = 1
 alter vsel7 = 1
 alter vsel8 = 1
 alter vsel9 = 1
-alter vsel_az = 0
 ac dec 20 10k 1g
-let loop_out = -v(out_a)/v(sense_a)
-let phase_out = cph(loop_out)*180/pi
-meas ac ugf_out_conv_code1023 when vdb(loop_out)=0 fall=1
-meas ac ph_out_conv_code1023 find phase_out when vdb(loop_out)=0 fall=1
+let loop = -v(out_a)/v(sense_a)
+let phase = cph(loop)*180/pi
+meas ac ugf_out_conv_code1023 when vdb(loop)=0 fall=1
+meas ac ph_out_conv_code1023 find phase when vdb(loop)=0 fall=1
 let pm_out_conv_code1023_deg = 180 + ph_out_conv_code1023
 print pm_out_conv_code1023_deg
 set pm_out_conv_code1023_deg = $&pm_out_conv_code1023_deg
-let loop_dump = -v(dump_b)/v(sense_b)
-let phase_dump = cph(loop_dump)*180/pi
-meas ac ugf_dump_conv_code1023 when vdb(loop_dump)=0 fall=1
-meas ac ph_dump_conv_code1023 find phase_dump when vdb(loop_dump)=0 fall=1
+let loop = -v(dump_b)/v(sense_b)
+let phase = cph(loop)*180/pi
+meas ac ugf_dump_conv_code1023 when vdb(loop)=0 fall=1
+meas ac ph_dump_conv_code1023 find phase when vdb(loop)=0 fall=1
 let pm_dump_conv_code1023_deg = 180 + ph_dump_conv_code1023
 print pm_dump_conv_code1023_deg
 set pm_dump_conv_code1023_deg = $&pm_dump_conv_code1023_deg
+let loop = -v(hold_out_c)/v(aux_c)
+let phase = cph(loop)*180/pi
+meas ac ugf_out_az_code1023 when vdb(loop)=0 fall=1
+meas ac ph_out_az_code1023 find phase when vdb(loop)=0 fall=1
+let pm_out_az_code1023_deg = 180 + ph_out_az_code1023
+print pm_out_az_code1023_deg
+set pm_out_az_code1023_deg = $&pm_out_az_code1023_deg
+let loop = -v(hold_dump_d)/v(aux_d)
+let phase = cph(loop)*180/pi
+meas ac ugf_dump_az_code1023 when vdb(loop)=0 fall=1
+meas ac ph_dump_az_code1023 find phase when vdb(loop)=0 fall=1
+let pm_dump_az_code1023_deg = 180 + ph_dump_az_code1023
+print pm_dump_az_code1023_deg
+set pm_dump_az_code1023_deg = $&pm_dump_az_code1023_deg
 op
 let ota_out_code1023_v = v(xreg_out_a.gate)
 let ota_tail_code1023_v = v(xreg_out_a.xota.tail)
 let ota_dump_code1023_v = v(xreg_dump_b.gate)
 print ota_out_code1023_v ota_tail_code1023_v ota_dump_code1023_v
 
-* code0, auto-zero
-alter vsel0 = 0
-alter vsel1 = 0
-alter vsel2 = 0
-alter vsel3 = 0
-alter vsel4 = 0
-alter vsel5 = 0
-alter vsel6 = 0
-alter vsel7 = 0
-alter vsel8 = 0
-alter vsel9 = 0
-alter vsel_az = 1
-ac dec 20 10k 1g
-let loop_out = -v(out_a)/v(sense_a)
-let phase_out = cph(loop_out)*180/pi
-meas ac ugf_out_az_code0 when vdb(loop_out)=0 fall=1
-meas ac ph_out_az_code0 find phase_out when vdb(loop_out)=0 fall=1
-let pm_out_az_code0_deg = 180 + ph_out_az_code0
-print pm_out_az_code0_deg
-set pm_out_az_code0_deg = $&pm_out_az_code0_deg
-let loop_dump = -v(dump_b)/v(sense_b)
-let phase_dump = cph(loop_dump)*180/pi
-meas ac ugf_dump_az_code0 when vdb(loop_dump)=0 fall=1
-meas ac ph_dump_az_code0 find phase_dump when vdb(loop_dump)=0 fall=1
-let pm_dump_az_code0_deg = 180 + ph_dump_az_code0
-print pm_dump_az_code0_deg
-set pm_dump_az_code0_deg = $&pm_dump_az_code0_deg
-
-* code992, auto-zero
-alter vsel0 = 0
-alter vsel1 = 0
-alter vsel2 = 0
-alter vsel3 = 0
-alter vsel4 = 0
-alter vsel5 = 1
-alter vsel6 = 1
-alter vsel7 = 1
-alter vsel8 = 1
-alter vsel9 = 1
-alter vsel_az = 1
-ac dec 20 10k 1g
-let loop_out = -v(out_a)/v(sense_a)
-let phase_out = cph(loop_out)*180/pi
-meas ac ugf_out_az_code992 when vdb(loop_out)=0 fall=1
-meas ac ph_out_az_code992 find phase_out when vdb(loop_out)=0 fall=1
-let pm_out_az_code992_deg = 180 + ph_out_az_code992
-print pm_out_az_code992_deg
-set pm_out_az_code992_deg = $&pm_out_az_code992_deg
-let loop_dump = -v(dump_b)/v(sense_b)
-let phase_dump = cph(loop_dump)*180/pi
-meas ac ugf_dump_az_code992 when vdb(loop_dump)=0 fall=1
-meas ac ph_dump_az_code992 find phase_dump when vdb(loop_dump)=0 fall=1
-let pm_dump_az_code992_deg = 180 + ph_dump_az_code992
-print pm_dump_az_code992_deg
-set pm_dump_az_code992_deg = $&pm_dump_az_code992_deg
-
-* code1023, auto-zero
-alter vsel0 = 1
-alter vsel1 = 1
-alter vsel2 = 1
-alter vsel3 = 1
-alter vsel4 = 1
-alter vsel5 = 1
-alter vsel6 = 1
-alter vsel7 = 1
-alter vsel8 = 1
-alter vsel9 = 1
-alter vsel_az = 1
-ac dec 20 10k 1g
-let loop_out = -v(out_a)/v(sense_a)
-let phase_out = cph(loop_out)*180/pi
-meas ac ugf_out_az_code1023 when vdb(loop_out)=0 fall=1
-meas ac ph_out_az_code1023 find phase_out when vdb(loop_out)=0 fall=1
-let pm_out_az_code1023_deg = 180 + ph_out_az_code1023
-print pm_out_az_code1023_deg
-set pm_out_az_code1023_deg = $&pm_out_az_code1023_deg
-let loop_dump = -v(dump_b)/v(sense_b)
-let phase_dump = cph(loop_dump)*180/pi
-meas ac ugf_dump_az_code1023 when vdb(loop_dump)=0 fall=1
-meas ac ph_dump_az_code1023 find phase_dump when vdb(loop_dump)=0 fall=1
-let pm_dump_az_code1023_deg = 180 + ph_dump_az_code1023
-print pm_dump_az_code1023_deg
-set pm_dump_az_code1023_deg = $&pm_dump_az_code1023_deg
-
 * least margin over every case
 let margins = vector(12)
 let margins[0] = $pm_out_conv_code0_deg
 let margins[1] = $pm_dump_conv_code0_deg
-let margins[2] = $pm_out_conv_code992_deg
-let margins[3] = $pm_dump_conv_code992_deg
-let margins[4] = $pm_out_conv_code1023_deg
-let margins[5] = $pm_dump_conv_code1023_deg
-let margins[6] = $pm_out_az_code0_deg
-let margins[7] = $pm_dump_az_code0_deg
-let margins[8] = $pm_out_az_code992_deg
-let margins[9] = $pm_dump_az_code992_deg
+let margins[2] = $pm_out_az_code0_deg
+let margins[3] = $pm_dump_az_code0_deg
+let margins[4] = $pm_out_conv_code992_deg
+let margins[5] = $pm_dump_conv_code992_deg
+let margins[6] = $pm_out_az_code992_deg
+let margins[7] = $pm_dump_az_code992_deg
+let margins[8] = $pm_out_conv_code1023_deg
+let margins[9] = $pm_dump_conv_code1023_deg
 let margins[10] = $pm_out_az_code1023_deg
 let margins[11] = $pm_dump_az_code1023_deg
 let phase_margin_deg = vecmin(margins)

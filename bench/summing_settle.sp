@@ -9,9 +9,9 @@ vavdd avdd 0 {vdd}
 * reference stand-in
 iref avdd top 120u
 rref_shunt top avdd 1meg
-vvt vt_src 0 0.74
-rvt vt_src vt 10k
-cvt vt 0 10p
+vvt vt_src 0 {2*vdd/3}
+rvt vt_src vt 67k
+cvt vt 0 2p
 isum avdd ibias_sum 20u
 
 * comparator stand-in, a diode near 0.45 V at 20 uA with clamps for both signs
@@ -48,8 +48,9 @@ rcode1 code1_src code1 1k
 vcode0 code0_src 0 0
 rcode0 code0_src code0 1k
 
-* DUMP keeps the store of an earlier frame, made here at code 0. OUT is zeroed from the
-* start to F1.
+* The frame starts at R0 with the auto-zero code already on the ladder. OUT is held in
+* auto-zero from the start, as after reset, until F1; DUMP keeps the store of an earlier
+* frame, made here at code 0. Each trial reaches the ladder 5 ns after its rising edge.
 vaz_out az_out_src 0 pwl(0 {vdd} 250.00n {vdd} 251.00n 0)
 raz_out az_out_src az_out 1k
 vaz_dump az_dump_src 0 pwl(0 {vdd} 40n {vdd} 41n 0)
@@ -68,33 +69,38 @@ let lsb = 120e-6/1024
 let iout = i(vsense_out)
 let itotal = i(vsense_out) + i(vsense_dump)
 
-* settled ladder current at code 0, before the MSB trial
+* settled ladder current at code 0, before the MSB trial, and each trial averaged over
+* the preamp's window from the falling edge to the next rising edge
 * Each residue is taken against the binary share of this current, so it also carries the
 * static ladder error, which is under 1 LSB at typical.
 meas tran itotal_settled avg itotal from=293.33n to=333.33n
+let vdiff = v(out) - v(dump)
+meas tran terminals_settled avg vdiff from=293.33n to=333.33n
+let terminals_uv = terminals_settled*1e6
+print terminals_uv
 
 let residues = vector(6)
-meas tran iout_bit9 avg iout from=460.00n to=500.00n
+meas tran iout_bit9 avg iout from=416.67n to=500.00n
 let residue_bit9_lsb = (iout_bit9 - itotal_settled*512/1024)/lsb
 print residue_bit9_lsb
 let residues[0] = abs(residue_bit9_lsb)
-meas tran iout_bit8 avg iout from=626.67n to=666.67n
+meas tran iout_bit8 avg iout from=583.33n to=666.67n
 let residue_bit8_lsb = (iout_bit8 - itotal_settled*256/1024)/lsb
 print residue_bit8_lsb
 let residues[1] = abs(residue_bit8_lsb)
-meas tran iout_bit7 avg iout from=793.33n to=833.33n
+meas tran iout_bit7 avg iout from=750.00n to=833.33n
 let residue_bit7_lsb = (iout_bit7 - itotal_settled*128/1024)/lsb
 print residue_bit7_lsb
 let residues[2] = abs(residue_bit7_lsb)
-meas tran iout_bit6 avg iout from=960.00n to=1000.00n
+meas tran iout_bit6 avg iout from=916.67n to=1000.00n
 let residue_bit6_lsb = (iout_bit6 - itotal_settled*64/1024)/lsb
 print residue_bit6_lsb
 let residues[3] = abs(residue_bit6_lsb)
-meas tran iout_bit5 avg iout from=1126.67n to=1166.67n
+meas tran iout_bit5 avg iout from=1083.33n to=1166.67n
 let residue_bit5_lsb = (iout_bit5 - itotal_settled*32/1024)/lsb
 print residue_bit5_lsb
 let residues[4] = abs(residue_bit5_lsb)
-meas tran iout_bit4 avg iout from=1293.33n to=1333.33n
+meas tran iout_bit4 avg iout from=1250.00n to=1333.33n
 let residue_bit4_lsb = (iout_bit4 - itotal_settled*16/1024)/lsb
 print residue_bit4_lsb
 let residues[5] = abs(residue_bit4_lsb)

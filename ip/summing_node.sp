@@ -32,8 +32,8 @@ xbias_ad nbias_a nbias_a vss vss sg13_lv_nmos w=2u l=1u
 * 2 uA into 2 um, 1 uA/um, so the A OTA draws about 21 uA
 
 * OUT and DUMP regulated cascodes
-xreg_out out out cmp vt az_out hold_out ibias_sum pbias avdd vss regulated_cascode
-xreg_dump dump dump dump_load vt az_dump hold_dump ibias_sum pbias avdd vss regulated_cascode
+xreg_out out out cmp vt az_out hold_out hold_out ibias_sum pbias avdd vss regulated_cascode
+xreg_dump dump dump dump_load vt az_dump hold_dump hold_dump ibias_sum pbias avdd vss regulated_cascode held_side=64u
 xload_dump dump_load dump_load vss vss sg13_lv_nmos w=28u l=1u ng=4
 * dummy load, a diode near the comparator level over 20 to 140 uA
 
@@ -52,15 +52,15 @@ cwire_node_a node_a vss 100f
 
 * Regulated cascode, auto-zeroed through the auxiliary input with the loop closed
 * (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, section 5.2.2).
-* sense and src are one net in use, and the loop bench opens them apart.
-.subckt regulated_cascode sense src drain vt az hold nbias pbias avdd vss
+* sense and src are one net in use, and so are hold and aux. The loop bench opens them apart.
+.subckt regulated_cascode sense src drain vt az hold aux nbias pbias avdd vss held_side=57.5u
 
 * keep-alive source
 xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
 * I_k = 20 uA, so the cascode never starves at code 0
 
 * amplifier and cascode
-xota vt in_sense vt hold gate nbias avdd vss ota
+xota vt in_sense vt aux gate nbias avdd vss ota
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * weak inversion up to 140 uA so the gate stays at 0.22 V or more, well tied to src
 
@@ -68,8 +68,18 @@ xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 xzero gate comp vss rppd w=1u l=7u
 * 2 kohm, a zero near the crossing buys back the phase of the ladder pole at code 1023,
 * small enough that the loop gain stays below one above the zero at code 0
-xcomp avdd comp avdd avdd sg13_lv_pmos w=150u l=5u ng=15
-* 6 pF to avdd, the least that keeps 55 degrees at slow_cold with the 2 um ladder
+xcomp_fixed avdd comp avdd avdd sg13_lv_pmos w=40u l=5u ng=4
+* about 2 pF, the least that keeps the auxiliary loop at 55 degrees with the whole ladder
+* on the terminal (DUMP at code 0, OUT at code 1023)
+xcomp_held comp_held avdd cap_cmim w={held_side} l={held_side}
+* 5 pF on OUT and 6.2 pF on DUMP, whose loop at code 0 needs more; a MIM capacitor,
+* because a MOS capacitor's gate current walks the held level off while it is open
+xcomp_sw comp az_dn comp_held vss sg13_lv_nmos w=4u l=0.13u
+* Disconnect the held part in auto-zero, so the auxiliary loop crosses about three times
+* higher. It keeps the conversion level and returns with the main input.
+xcomp_bleed comp avdd comp_held vss sg13_lv_nmos w=0.15u l=40u
+* Several Mohm defines comp_held at DC, which the open switch alone would not, and moves
+* it by well under a millivolt in one phase.
 
 * auto-zero drivers
 xaz_n1 az_n az vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -84,11 +94,13 @@ xaz_n4 az_dn az_d vss vss sg13_lv_nmos w=0.5u l=1u
 xaz_p4 az_dn az_d avdd avdd sg13_lv_pmos w=1u l=1u
 
 * auto-zero switches and store
-xsw_hold hold az_n sense avdd sg13_lv_pmos w=2u l=0.13u
-xdummy_hold hold az_l hold avdd sg13_lv_pmos w=1u l=0.13u
+xsw_hold hold az_n sense avdd sg13_lv_pmos w=8u l=0.13u ng=2
+* 8 um, so the store behind it adds no pole near the auxiliary crossing
+xdummy_hold hold az_l hold avdd sg13_lv_pmos w=4u l=0.13u
 * half-size dummy against the hold switch charge
-xhold hold vss cap_cmim w=63u l=63u
-* 6 pF, ten times the terminal at its auto-zero code (0.56 pF)
+xhold hold vss cap_cmim w=44u l=44u
+* 3 pF, four times the terminal at its auto-zero code, which keeps the terminal pole in
+* auto-zero far above the auxiliary crossing; kT/C is 5 uV at the terminal at 85 C
 xsw_in in_sense az_d sense avdd sg13_lv_pmos w=1u l=0.13u
 xsw_in_vt in_sense az_dn vt avdd sg13_lv_pmos w=1u l=0.13u
 
