@@ -53,8 +53,40 @@ cwire_done done 0 20f
 xdut cmp strobe q done ibias avdd 0 comparator
 
 .control
-save v(avdd) v(strobe) v(q) v(done) i(vavdd)
+save v(avdd) v(strobe) v(cmp) v(ibias) v(q) v(done) i(vavdd)
+save @n.xdut.xclamp_high.nsg13_lv_pmos[ids] @n.xdut.xclamp.nsg13_lv_nmos[ids]
+let lsb = 120e-6/1024
+
+* Find the threshold and the standing clamp currents
+* At the threshold cmp equals ibias, so xdiode carries twice the current of
+* xref. The clamps' own currents there must cancel against their copies.
+dc iin 19u 21u 2n
+let balance = v(cmp) - v(ibias)
+let threshold = -1
+let clamp_high_a = -1
+let clamp_low_a = -1
+meas dc threshold when balance=0
+meas dc clamp_high_a find @n.xdut.xclamp_high.nsg13_lv_pmos[ids] when balance=0
+meas dc clamp_low_a find @n.xdut.xclamp.nsg13_lv_nmos[ids] when balance=0
+set threshold_missing = 0
+if threshold lt 0 or clamp_high_a lt 0 or clamp_low_a lt 0
+  echo error: no threshold between 19 and 21 uA
+  set threshold_missing = 1
+end
+let value = (threshold - 20e-6)/lsb
+set threshold_text = "$&value"
+let value = clamp_high_a*1e9
+set clamp_high_text = "$&value"
+let value = clamp_low_a*1e9
+set clamp_low_text = "$&value"
+
 tran 0.5n 3.2u
+let missing = $threshold_missing
+let last_time = time[length(time) - 1]
+if last_time lt 3.19e-6
+  echo error: the transient stopped early
+  let missing = missing + 1
+end
 
 * List each bit's current above the threshold in LSB
 compose error_lsb values 0 0.5 (-0.5) 1 (-1) 0.5 64 (-0.5) (-64) 0.5 (-0.5) 1109.3 (-0.5) (-1109.3) 0.5 1 (-1) (-0.5) 0.5
@@ -73,21 +105,42 @@ repeat 18
   let edge = first_edge + k*period
   let look = edge + 60e-9
   let search_from = edge - 5e-9
+  let search_to = edge + 30e-9
+  let q_now = -1
+  let strobe_up = -1
+  let done_up = -1
   meas tran q_now find v(q) at=$&look
+  meas tran strobe_up when v(strobe)=$&half rise=1 td=$&search_from
+  meas tran done_up when v(done)=$&half rise=1 td=$&search_from
+  if q_now lt 0
+    echo error: no q at bit $&k
+    let missing = missing + 1
+  end
+  if strobe_up lt 0 or strobe_up gt search_to
+    echo error: no strobe edge at bit $&k
+    let missing = missing + 1
+  end
+  if done_up lt strobe_up or done_up gt search_to
+    echo error: no done after the strobe at bit $&k
+    let missing = missing + 1
+  end
   let error_now = error_lsb[k]
   let expected = error_now lt 0
   let got = q_now gt half
   if got ne expected
     let wrong = wrong + 1
   end
-  meas tran strobe_up when v(strobe)=$&half rise=1 td=$&search_from
-  meas tran done_up when v(done)=$&half rise=1 td=$&search_from
   if done_up - strobe_up gt longest_decide
     let longest_decide = done_up - strobe_up
   end
   if previous_q ge 0
     if got ne previous_q
+      let q_change = -1
       meas tran q_change when v(q)=$&half cross=1 td=$&search_from
+      if q_change lt 0 or q_change gt search_to
+        echo error: q did not move at bit $&k
+        let missing = missing + 1
+      end
       if done_up - q_change lt least_margin
         let least_margin = done_up - q_change
       end
@@ -98,12 +151,19 @@ repeat 18
   let k = k + 1
 end
 
-* Report
-let wrong_decisions = wrong
-let q_to_done_ns = least_margin*1e9
-let decide_ns = longest_decide*1e9
-let supply_ua = -supply_a*1e6
-print wrong_decisions q_to_done_ns decide_ns supply_ua
+* Report, or fail with no figure
+if missing gt 0
+  echo error: $&missing measurements missing, no figures
+else
+  let wrong_decisions = wrong
+  let q_to_done_ns = least_margin*1e9
+  let decide_ns = longest_decide*1e9
+  let supply_ua = -supply_a*1e6
+  let threshold_lsb = $threshold_text
+  let clamp_high_na = $clamp_high_text
+  let clamp_low_na = $clamp_low_text
+  print wrong_decisions q_to_done_ns decide_ns supply_ua threshold_lsb clamp_high_na clamp_low_na
+end
 .endc
 
 .end

@@ -8,20 +8,35 @@
 xdiode cmp cmp vss vss sg13_lv_nmos w=8u l=2u ng=2 $ I_dq 20 uA, cmp 0.35 V fast_hot, 0.39 V typical, 0.44 V slow_cold, L=2u for matching
 xref ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 $ one 4u/2u unit at ibias 10 uA, same density as xdiode
 
-* Bias the negative clamp
+* Bias the lower clamp
 * vcl_n sits one weak-inversion Vgs above a copy of cmp, so xclamp carries
-* little at balance and sources current once cmp falls by about 0.2 V.
+* little at balance and sources current once cmp falls by about 0.15 V.
 xclamp_load vcl_n vss avdd avdd sg13_lv_pmos w=0.5u l=20u $ 0.8 uA typical, need not be exact because both clamps share vcl_n
-xclamp_bias vcl_n vcl_n clamp_rep vss sg13_lv_nmos w=20u l=1u ng=4 $ same as xclamp, deep weak inversion, sets the clamp gate-source offset
-xclamp_rep clamp_rep clamp_rep vss vss sg13_lv_nmos w=0.3u l=2u $ unit density at 0.8 uA, so clamp_rep follows cmp over corners
-xclamp_dec vcl_n vss cap_cmim w=20u l=20u $ 0.6 pF holds vcl_n while xclamp conducts 110 uA
+xclamp_bias vcl_n vcl_n clamp_rep vss sg13_lv_nmos w=80u l=1u ng=16 $ same as xclamp, deep weak inversion, sets the clamp gate-source offset
+xclamp_rep clamp_rep clamp_rep vss vss sg13_lv_nmos w=0.3u l=2u $ unit density at 0.7 uA, so clamp_rep follows cmp over corners
+xclamp_dec vcl_n vss cap_cmim w=30u l=30u $ 1.35 pF holds vcl_n while xclamp conducts 120 uA
 
 * Clamp cmp from below
 * xclamp_ref is half of xclamp at the same Vds, so the standing clamp current
 * keeps the two-to-one ratio of the diodes and leaves the threshold alone.
-* Positive overload is held by xdiode alone, 0.69 V at 150 uA typical.
-xclamp avdd vcl_n cmp vss sg13_lv_nmos w=20u l=1u ng=4 $ 1.7 uA at balance typical, 110 uA at 0.2 V below it
-xclamp_ref avdd vcl_n ibias vss sg13_lv_nmos w=10u l=1u ng=2 $ half of xclamp
+xclamp avdd vcl_n cmp vss sg13_lv_nmos w=80u l=1u ng=16 $ 1.4 uA at balance typical, 120 uA at 0.16 V below it, 0.17 V at fast_hot
+xclamp_ref avdd vcl_n ibias vss sg13_lv_nmos w=40u l=1u ng=8 $ half of xclamp
+
+* Bias the upper clamp
+* vcl_p sits one weak-inversion Vsg below clamp_rep, so xclamp_high carries
+* under 1 uA at balance and sinks the overload once cmp rises by about 0.15 V.
+* Each PMOS of the clamp has its n-well on its own source. Fingers stay at
+* 10 um, because the kit's model gives a single 20 um finger less current
+* than a 10 um one.
+xclamp_high_sink vcl_p clamp_rep vss vss sg13_lv_nmos w=0.3u l=16u $ an eighth of xclamp_rep, 0.1 uA
+xclamp_high_bias clamp_rep vcl_p vcl_p clamp_rep sg13_lv_pmos w=40u l=0.5u ng=4 $ a fifth of xclamp_high, sets the clamp gate-source offset
+xclamp_high_dec vcl_p vss cap_cmim w=40u l=40u $ 2.4 pF holds vcl_p against the channel charge of xclamp_high
+
+* Clamp cmp from above
+xclamp_high vss vcl_p cmp cmp sg13_lv_pmos w=200u l=0.5u ng=20 $ 0.7 uA at balance typical, 80 uA at 0.15 V above it at slow_cold, xdiode takes the rest of 160 uA
+xclamp_high_ref vss vcl_p ibias ibias sg13_lv_pmos w=100u l=0.5u ng=10 $ half of xclamp_high, cancels its standing current as xclamp_ref does
+cwell_cmp cmp vss 60f $ n-well of xclamp_high to the substrate, estimated until extraction
+cwell_ibias ibias vss 30f $ n-well of xclamp_high_ref, estimated
 
 * Integrate the error
 xin_cmp pa cmp vss vss sg13_lv_nmos w=4u l=2u $ 10 uA, half of xdiode, a smaller share would raise its noise referred to cmp
