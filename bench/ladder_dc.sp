@@ -56,7 +56,7 @@ vsense out_ladder out 0
 xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
 
 .control
-save top out dump node_a cmp xsum.xreg_out.gate xsum.xreg_dump.gate xsum.gate_a xsum.ref_a vsense#branch vavdd#branch
+save top out dump node_a cmp xsum.xreg_out.gate xsum.xreg_dump.gate xsum.xreg_a.gate xsum.ref_a vsense#branch vavdd#branch
 tran 1n 11.5u
 let lsb = 120e-6/1024
 let iout = i(vsense)/lsb
@@ -92,7 +92,7 @@ meas tran gate_out_code0_v avg v(xsum.xreg_out.gate) from=5.4u to=5.5u
 meas tran gate_out_code1023_v avg v(xsum.xreg_out.gate) from=9.9u to=10.0u
 meas tran gate_dump_code0_v avg v(xsum.xreg_dump.gate) from=5.4u to=5.5u
 meas tran gate_dump_code1023_v avg v(xsum.xreg_dump.gate) from=9.9u to=10.0u
-meas tran gate_a_v avg v(xsum.gate_a) from=5.4u to=5.5u
+meas tran gate_a_v avg v(xsum.xreg_a.gate) from=5.4u to=5.5u
 meas tran ref_a_v avg v(xsum.ref_a) from=5.4u to=5.5u
 meas tran vavdd_branch_a avg i(vavdd) from=5.4u to=5.5u
 let avdd_code0_ua = -vavdd_branch_a*1e6

@@ -2,6 +2,7 @@
 
 .include ../ip/ladder.sp
 .include ../ip/summing_node.sp
+.include ../ip/voltage_to_current.sp
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -137,6 +138,49 @@ cbreak_d aux_d inject_d 1
 vinject_d inject_d 0 dc 0 ac 1
 rhold_out_d hold_out_d out_d 10meg
 
+* copies e and f, A loop with the V-I converter at 0.1 V and 0.7 V input, opened at the
+* OTA input; the summing node's bias, A reference and I_f around it
+vhalf_e half_e_src 0 0.05
+vhalf_f half_f_src 0 0.35
+isum_e avdd nbias_e 20u
+xnb_e nbias_e nbias_e 0 0 sg13_lv_nmos w=4u l=1u
+xpn_e pbias_e nbias_e 0 0 sg13_lv_nmos w=4u l=1u
+xpd_e pbias_e pbias_e avdd avdd sg13_lv_pmos w=16u l=1u
+xba_e nba_e pbias_e avdd avdd sg13_lv_pmos w=1.6u l=1u
+xbad_e nba_e nba_e 0 0 sg13_lv_nmos w=2u l=1u
+xrs_e ref_e nbias_e 0 0 sg13_lv_nmos w=0.5u l=1u
+xrr_e avdd ref_e 0 rppd w=0.5u l=155u
+xrc_e ref_e avdd cap_cmim w=36u l=36u
+xfeed_e node_e pbias_e avdd avdd sg13_lv_pmos w=128u l=1u ng=8
+cwire_node_e node_e 0 150f
+rhalf_e half_e_src half_e 1k
+ivi_e avdd ibias_e 10u
+xvi_e half_e node_e ibias_e avdd 0 voltage_to_current
+xcmp_e cmp_e cmp_e 0 0 sg13_lv_nmos w=28u l=1u ng=4
+xreg_a_e sense_e node_e cmp_e ref_e nba_e avdd 0 input_cascode
+rbreak_e node_e sense_e 10meg
+cbreak_e sense_e inject_e 1
+vinject_e inject_e 0 dc 0 ac 1
+isum_f avdd nbias_f 20u
+xnb_f nbias_f nbias_f 0 0 sg13_lv_nmos w=4u l=1u
+xpn_f pbias_f nbias_f 0 0 sg13_lv_nmos w=4u l=1u
+xpd_f pbias_f pbias_f avdd avdd sg13_lv_pmos w=16u l=1u
+xba_f nba_f pbias_f avdd avdd sg13_lv_pmos w=1.6u l=1u
+xbad_f nba_f nba_f 0 0 sg13_lv_nmos w=2u l=1u
+xrs_f ref_f nbias_f 0 0 sg13_lv_nmos w=0.5u l=1u
+xrr_f avdd ref_f 0 rppd w=0.5u l=155u
+xrc_f ref_f avdd cap_cmim w=36u l=36u
+xfeed_f node_f pbias_f avdd avdd sg13_lv_pmos w=128u l=1u ng=8
+cwire_node_f node_f 0 150f
+rhalf_f half_f_src half_f 1k
+ivi_f avdd ibias_f 10u
+xvi_f half_f node_f ibias_f avdd 0 voltage_to_current
+xcmp_f cmp_f cmp_f 0 0 sg13_lv_nmos w=28u l=1u ng=4
+xreg_a_f sense_f node_f cmp_f ref_f nba_f avdd 0 input_cascode
+rbreak_f node_f sense_f 10meg
+cbreak_f sense_f inject_f 1
+vinject_f inject_f 0 dc 0 ac 1
+
 * In conversion the stores hold the terminal level, as after a clean auto-zero. 10 Mohm on
 * the store acts only well below the sweep and lets the operating point converge.
 
@@ -145,6 +189,7 @@ rhold_out_d hold_out_d out_d 10meg
 + v(top_b)=0.86 v(out_b)=0.74 v(dump_b)=0.74 v(cmp_b)=0.4 v(dl_b)=0.4 v(xreg_out_b.gate)=0.3 v(xreg_dump_b.gate)=0.3
 + v(top_c)=0.86 v(out_c)=0.74 v(dump_c)=0.74 v(cmp_c)=0.4 v(dl_c)=0.4 v(xreg_out_c.gate)=0.3 v(xreg_dump_c.gate)=0.3
 + v(top_d)=0.86 v(out_d)=0.74 v(dump_d)=0.74 v(cmp_d)=0.4 v(dl_d)=0.4 v(xreg_out_d.gate)=0.3 v(xreg_dump_d.gate)=0.3
++ v(node_e)=1.0 v(sense_e)=1.0 v(cmp_e)=0.4 v(node_f)=1.0 v(sense_f)=1.0 v(cmp_f)=0.4
 
 .control
 
@@ -167,6 +212,20 @@ meas ac ph_out_conv_code0 find phase when vdb(loop)=0 fall=1
 let pm_out_conv_code0_deg = 180 + ph_out_conv_code0
 print pm_out_conv_code0_deg
 set pm_out_conv_code0_deg = $&pm_out_conv_code0_deg
+let loop = -v(node_e)/v(sense_e)
+let phase = cph(loop)*180/pi
+meas ac ugf_a_low when vdb(loop)=0 fall=1
+meas ac ph_a_low find phase when vdb(loop)=0 fall=1
+let pm_a_input_low_deg = 180 + ph_a_low
+print pm_a_input_low_deg
+set pm_a_input_low_deg = $&pm_a_input_low_deg
+let loop = -v(node_f)/v(sense_f)
+let phase = cph(loop)*180/pi
+meas ac ugf_a_high when vdb(loop)=0 fall=1
+meas ac ph_a_high find phase when vdb(loop)=0 fall=1
+let pm_a_input_high_deg = 180 + ph_a_high
+print pm_a_input_high_deg
+set pm_a_input_high_deg = $&pm_a_input_high_deg
 let loop = -v(dump_b)/v(sense_b)
 let phase = cph(loop)*180/pi
 meas ac ugf_dump_conv_code0 when vdb(loop)=0 fall=1
@@ -282,7 +341,7 @@ let ota_dump_code1023_v = v(xreg_dump_b.gate)
 print ota_out_code1023_v ota_tail_code1023_v ota_dump_code1023_v
 
 * least margin over every case
-let margins = vector(12)
+let margins = vector(14)
 let margins[0] = $pm_out_conv_code0_deg
 let margins[1] = $pm_dump_conv_code0_deg
 let margins[2] = $pm_out_az_code0_deg
@@ -295,6 +354,8 @@ let margins[8] = $pm_out_conv_code1023_deg
 let margins[9] = $pm_dump_conv_code1023_deg
 let margins[10] = $pm_out_az_code1023_deg
 let margins[11] = $pm_dump_az_code1023_deg
+let margins[12] = $pm_a_input_low_deg
+let margins[13] = $pm_a_input_high_deg
 let phase_margin_deg = vecmin(margins)
 print phase_margin_deg
 .endc

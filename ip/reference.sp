@@ -82,10 +82,10 @@ xpcmp cmpc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or m
 xpccmp ibias_cmp pcas cmpc avdd sg13_lv_pmos w=16u l=0.5u ng=4 $ one unit, as xpcref
 
 * terminal voltage, two thirds of avdd, decoupled
-xrvtupper avdd vt vss rppd w=0.5u l=582u b=0 $ 300 kohm, 1.3 uA through the divider, the supply is short
-xrvtlower1 vt vtmid vss rppd w=0.5u l=582u b=0 $ two units below for two thirds of avdd
-xrvtlower2 vtmid vss vss rppd w=0.5u l=582u b=0
-xcvt vt vss cap_cmim w=51u l=51u $ about 4 pF, 0.8 us with the divider, stiff against the auto-zero switches
+xrvtupper avdd vt vss rppd w=0.5u l=194u b=0 $ 100 kohm, 4 uA through the divider
+xrvtlower1 vt vtmid vss rppd w=0.5u l=194u b=0 $ two units below for two thirds of avdd
+xrvtlower2 vtmid vss vss rppd w=0.5u l=194u b=0
+xcvt vt vss cap_cmim w=36u l=36u $ about 2 pF, 130 ns with the divider
 
 * wire loads of the outputs until layout
 * Each output runs to another block, so a plain estimate stands in for its wire.

@@ -19,12 +19,12 @@ xsink cmp ibias_sum vss vss sg13_lv_nmos w=26.5u l=1u ng=4
 * to about 20 uA and centres the codes on 0.1 to 0.7 V.
 
 * A loop reference
-xref_sink ref_a ibias_sum vss vss sg13_lv_nmos w=2u l=1u
-* 10 uA
-xref_res avdd ref_a vss rppd w=1u l=72u
-* 20 kohm, so node_a sits 0.2 V below avdd and I_f keeps its headroom
-xref_cap ref_a avdd cap_cmim w=26u l=26u
-* 1 pF, holds ref_a against the OTA input kickback
+xref_sink ref_a ibias_sum vss vss sg13_lv_nmos w=0.5u l=1u
+* 2.5 uA, a quarter of the first cut's 10 uA, which the supply could not afford
+xref_res avdd ref_a vss rppd w=0.5u l=155u
+* 80 kohm, so node_a sits 0.2 V below avdd and I_f keeps its headroom
+xref_cap ref_a avdd cap_cmim w=36u l=36u
+* 2 pF, holds ref_a against the OTA input kickback within 160 ns
 
 * A OTA bias at one fifth density
 xbias_a nbias_a pbias avdd avdd sg13_lv_pmos w=1.6u l=1u
@@ -38,9 +38,7 @@ xload_dump dump_load dump_load vss vss sg13_lv_nmos w=28u l=1u ng=4
 * dummy load, a diode near the comparator level over 20 to 140 uA
 
 * A regulated cascode
-xota_a ref_a node_a ref_a ref_a gate_a nbias_a avdd vss ota
-xcasc_a cmp gate_a node_a node_a sg13_lv_pmos w=200u l=0.5u ng=20
-xcomp_a avdd gate_a avdd avdd sg13_lv_pmos w=100u l=5u ng=10
+xreg_a node_a node_a cmp ref_a nbias_a avdd vss input_cascode
 
 * wire loads from the ladder and to the comparator, estimated until extraction
 cwire_out out vss 200f
@@ -49,6 +47,16 @@ cwire_cmp cmp vss 100f
 cwire_node_a node_a vss 100f
 
 .ends summing_node
+
+* Input-side regulated cascode, the A loop
+* sense and src are one net in use, and the loop bench opens them apart.
+.subckt input_cascode sense src drain ref nbias avdd vss
+xota ref sense ref ref gate nbias avdd vss ota
+xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
+* carries I_f - I_in, 20 to 140 uA, the same device as the OUT cascode
+xcomp avdd gate avdd avdd sg13_lv_pmos w=130u l=5u ng=13
+* MOS capacitor on the gate, about 7 pF, keeps 57 degrees or more at 0.7 V input
+.ends input_cascode
 
 * Regulated cascode, auto-zeroed through the auxiliary input with the loop closed
 * (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, section 5.2.2).
