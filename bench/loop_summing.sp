@@ -148,9 +148,9 @@ xpn_e pbias_e nbias_e 0 0 sg13_lv_nmos w=4u l=1u
 xpd_e pbias_e pbias_e avdd avdd sg13_lv_pmos w=16u l=1u
 xba_e nba_e pbias_e avdd avdd sg13_lv_pmos w=1.6u l=1u
 xbad_e nba_e nba_e 0 0 sg13_lv_nmos w=2u l=1u
-xrs_e ref_e nbias_e 0 0 sg13_lv_nmos w=0.5u l=1u
-xrr_e avdd ref_e 0 rppd w=0.5u l=155u
-xrc_e ref_e avdd cap_cmim w=36u l=36u
+xrs_e ref_e nbias_e 0 0 sg13_lv_nmos w=2u l=1u
+xrr_e avdd ref_e 0 rppd w=1u l=72u
+xrc_e ref_e avdd cap_cmim w=26u l=26u
 xfeed_e node_e pbias_e avdd avdd sg13_lv_pmos w=128u l=1u ng=8
 cwire_node_e node_e 0 150f
 rhalf_e half_e_src half_e 1k
@@ -167,9 +167,9 @@ xpn_f pbias_f nbias_f 0 0 sg13_lv_nmos w=4u l=1u
 xpd_f pbias_f pbias_f avdd avdd sg13_lv_pmos w=16u l=1u
 xba_f nba_f pbias_f avdd avdd sg13_lv_pmos w=1.6u l=1u
 xbad_f nba_f nba_f 0 0 sg13_lv_nmos w=2u l=1u
-xrs_f ref_f nbias_f 0 0 sg13_lv_nmos w=0.5u l=1u
-xrr_f avdd ref_f 0 rppd w=0.5u l=155u
-xrc_f ref_f avdd cap_cmim w=36u l=36u
+xrs_f ref_f nbias_f 0 0 sg13_lv_nmos w=2u l=1u
+xrr_f avdd ref_f 0 rppd w=1u l=72u
+xrc_f ref_f avdd cap_cmim w=26u l=26u
 xfeed_f node_f pbias_f avdd avdd sg13_lv_pmos w=128u l=1u ng=8
 cwire_node_f node_f 0 150f
 rhalf_f half_f_src half_f 1k

@@ -19,12 +19,13 @@ xsink cmp ibias_sum vss vss sg13_lv_nmos w=26.5u l=1u ng=4
 * to about 20 uA and centres the codes on 0.1 to 0.7 V.
 
 * A loop reference
-xref_sink ref_a ibias_sum vss vss sg13_lv_nmos w=0.5u l=1u
-* 2.5 uA, a quarter of the first cut's 10 uA, which the supply could not afford
-xref_res avdd ref_a vss rppd w=0.5u l=155u
-* 80 kohm, so node_a sits 0.2 V below avdd and I_f keeps its headroom
-xref_cap ref_a avdd cap_cmim w=36u l=36u
-* 2 pF, holds ref_a against the OTA input kickback within 160 ns
+xref_sink ref_a ibias_sum vss vss sg13_lv_nmos w=2u l=1u
+* 10 uA. A quarter of it with 80 kohm and 2 pF saved 7.5 uA but moved the 0.67 V
+* level by 3 LSB, because ref_a then recovers from the A OTA's kickback in 160 ns.
+xref_res avdd ref_a vss rppd w=1u l=72u
+* 20 kohm, so node_a sits 0.2 V below avdd and I_f keeps its headroom
+xref_cap ref_a avdd cap_cmim w=26u l=26u
+* 1 pF, holds ref_a against the OTA input kickback
 
 * A OTA bias at one fifth density
 xbias_a nbias_a pbias avdd avdd sg13_lv_pmos w=1.6u l=1u
