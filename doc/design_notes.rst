@@ -1,7 +1,19 @@
 Design notes
 ============
 
-These notes keep each design failure met while the blocks were sized, with its cause and its fix, and the runs that sized the ladder. Figures name the bench and corner that made them. They were made on the schematics between commits 9b137a9 and 29ddc35 while the blocks were sized, and the README's table names the commit of each figure that the sign-off rows judge. Runs marked "scratch" were made outside the committed benches and are not repeated in CI.
+These notes keep each design failure met while the blocks were sized, with its cause and its fix, and the runs that sized them. Figures name the bench and corner that made them, and the commit where it is not the one named at the head of their section. The first cut was sized between commits 9b137a9 and 29ddc35. The repairs of the second round (timing, auto-zero, clamp, track-and-hold) were made from commit 0a2ab47 on, the block figures on commits 5bc84b5 (summing node), c641d91 (comparator) and 0889c62 (track-and-hold), and the README's table names the commit of each figure that the sign-off rows judge. Runs marked "scratch" were made outside the committed benches and are not repeated in CI.
+
+Conversion timing
+-----------------
+
+Auto-zero phase of one period
+   One 83 ns phase from R1 to F1 could not settle a store: at typical OUT minus DUMP at the strobes drifted from -700 to +80 uV over twelve conversions, and the level error was 4.5 LSB (``convert``, typical, 29ddc35). The ladder code now moves to its auto-zero value on the bit-0 ``done``, about 5 ns after R0, and the phase runs from F0 to F1 (166.7 ns), after the main loop has had 78 ns to absorb the code step. With the first cut's blocks this alone gave 3.13 LSB and 636 uV between the terminals (``convert``, typical, 9c90dae).
+
+Reset
+   Reset held code 512 with both switches closed, so OUT left reset 103 mV from its running level, and a release while ``clk`` was high gave an ``eoc`` with ``d`` = 512. Reset now holds code 0, which is OUT's own auto-zero code, with both switches closed, so DUMP's store stays within its gate's move divided by the auxiliary gain of its running value. The release is synchronised to ``clk`` by two flip-flops and acts as an R0, and the first four conversions (two of each parity) run with ``eoc`` low. ``sar_cosim`` checks the first valid ``eoc`` and every ``done`` edge (typical, 9c90dae).
+
+``d`` against ``eoc``
+   ``d`` and ``eoc`` moved on the same edge, so a consumer that latches ``d`` on ``eoc`` raced it. ``eoc`` now rises at R1, half a cycle after ``d``.
 
 Ladder
 ------
@@ -13,7 +25,7 @@ Ladder-alone Monte Carlo
    ``ladder_mc`` forces ``out`` and ``dump`` to one voltage and prints the worst major-carry DNL. At slow_cold with 8 samples the 4 um unit gave 0.332, 0.267, 0.235, 0.192, 0.335, 0.374, 0.247 and 0.339 LSB (the carry into bit 9 had a sigma of 0.26 LSB). A 3 um unit gave 0.18 to 0.64 LSB, and the 2 um unit that the design now uses gives 0.16 to 1.03 LSB (sigma of the bit-9 carry 0.52 LSB), so one sample in eight misses 0.9 LSB. Settling and matching pull the unit length in opposite directions here (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, section 2.4), and 2 um was chosen because the converter must settle first.
 
 Gate leakage bends the transfer
-   Thin-oxide gate current into the grounded gates grows with unit area, and the low slices leak as much as the high ones while they carry far less current. With the terminals forced, the nominal major-carry DNL was 0.13 LSB at slow_cold, 0.77 LSB at typical and 3.05 LSB at fast_hot (scratch runs). Shorter units (48 um by 2 um) gave 0.13 LSB at typical but match worse. The 4 um units were kept for the slow_cold DNL row. This is not fixed, and the fast_hot linearity will show it.
+   Thin-oxide gate current into the grounded gates grows with unit area, and the low slices leak as much as the high ones while they carry far less current. With the terminals forced, the nominal major-carry DNL was 0.13 LSB at slow_cold, 0.77 LSB at typical and 3.05 LSB at fast_hot (scratch runs). Shorter units (48 um by 2 um) gave 0.13 LSB at typical but match worse. The 4 um units were first kept for the slow_cold DNL row and then halved for settling (see Unit size). At fast_hot each 48 um by 2 um unit draws 6.9 nA, and the DNL and INL rows, now judged at fast_hot too, are not met there.
 
 Summing node
 ------------
@@ -37,7 +49,34 @@ Phase margin
    The DUMP loop carries the whole ladder capacitance at code 0 (about 130 pF) and had 49 degrees with 25 pF of compensation. A 2 kohm zero resistor with 12 pF gives 60 to 65 degrees. A 2.8 kohm resistor dropped OUT at code 0 to 52 degrees at slow_cold.
 
 Compensation switched in auto-zero
-   Disconnecting the compensation during auto-zero, to speed the auxiliary loop, left a floating node that broke every operating point, and was taken out again.
+   Disconnecting the compensation during auto-zero, to speed the auxiliary loop, first left a floating node that broke every operating point, and was taken out again. It is now split: about 2 pF of MOS capacitor stays on the compensation node, and a MIM capacitor (5 pF on OUT, 6.2 pF on DUMP) is switched out during auto-zero by an NMOS that reconnects it with the main input. A 0.15 um by 40 um NMOS with its gate at ``avdd`` gives the held part several Mohm to the compensation node, so it is defined at DC and moves well under a millivolt in one phase. The auxiliary loop's crossing rose from about 1.1 MHz to 3.6 to 3.9 MHz on OUT and from 0.8 MHz to 2.2 to 2.7 MHz on DUMP (``loop_summing``, three corners). Note that the first cut's 150 um by 5 um MOS capacitor is about 8 pF, not the 6 pF its comment gave.
+
+Auto-zero loop measured at the wrong place
+   The first ``loop_summing`` broke the auto-zero loops at the main input, so its ideal source drove the store and the store never loaded the terminal. Broken at the auxiliary input, the first cut's auxiliary loop crossed at 0.76 to 1.14 MHz (a time constant of 140 to 210 ns, not the 48 ns first estimated).
+
+Auxiliary crossing capped by the full ladder
+   With only 0.4 pF left on the gate in auto-zero the margin was 22 degrees, because the OTA's 2 um cascodes lag about 38 degrees at 10 MHz and the terminal carries 130 pF at DUMP code 0 and OUT code 1023. About 2 pF has to stay, so the crossing only roughly triples.
+
+MOS capacitor as the held part
+   Its gate current moved the held node 8.8 mV during a long auto-zero, and reconnecting it kicked ``out`` by 4 mV, which gave -2 LSB on the MSB. A MIM capacitor holds. A 4.4 pF MIM capacitor in place of the old 8 pF MOS one lost 8 to 15 degrees.
+
+No capacitor size passes both checks
+   5 pF on both terminals settles to 0.33 LSB but leaves DUMP at code 0 near 53 degrees at fast_hot, and a larger zero resistor (2.5 to 3 kohm) made both worse. DUMP takes 6.2 pF, which gives 55.6 degrees and 0.69 LSB (``loop_summing`` and ``summing_settle``).
+
+Lending keep-alive current to the zeroed terminal
+   Moving the other terminal's keep-alive current to the terminal in auto-zero added a 20 uA step at F0 on one and at F1 on the other, 83 ns before the MSB trial, and the MSB residue became -7 LSB. It was taken out.
+
+Store and switch
+   The store is 3 pF, four times the terminal at its auto-zero code, and its switch 8 um with a 4 um dummy, so the store adds no pole near the auxiliary crossing. The switch-off step on the store is -113 to -173 uV, 14 to 22 uV at each terminal, and OUT and DUMP differ by 12 uV or less there (``autozero``, three corners). kT/C of the store is 5 uV at the terminal at 85 C.
+
+What still limits DUMP
+   At code 1023 the termination ties ``dump`` through about 3.5 kohm to the ladder's LSB end, which follows ``out``. While OUT is still settling from its step to code 1023, a current falling from 15 to 0.5 uA flows into ``dump`` during its auto-zero, and the auxiliary loop only partly tracks it. This leaves 0.13 to 0.79 mV of dependence on the previous code at DUMP's store, and about 55 to 69 uV between the terminals at the later strobes. The ``autozero`` residue of DUMP is 156, 108 and 254 uV at typical, slow_cold and fast_hot against 240 uV, and OUT's 39, 1.4 and 7.2 uV.
+
+A loop margin
+   ``loop_summing`` never opened the A loop. Broken at its OTA input with the V-I converter driving ``node_a``, it had 54.3 degrees at 0.7 V input, where the A cascode carries least. The gate's MOS capacitor went from about 5 to 7 pF, which gives 57.8 degrees or more at the three corners.
+
+A reference current
+   Quartering the A reference's 10 uA, with 80 kohm and 2 pF, saved 7.5 uA but moved the 0.67 V level up by 3 LSB (level error 2.7 LSB, ``convert``, typical), because ``ref_a`` then recovers from the A OTA's kickback in 160 ns. The 10 uA branch was restored.
 
 Settling
    With 4 um units and 12 pF of compensation, ``summing_settle`` at typical left 5.7 LSB after the MSB trial and 9.4, 4.5, 2.5, 1.5 and 0.9 LSB at the lowest-current trial codes of bits 8 to 4, against 0.5 LSB. The whole converter then made wrong decisions of 20 to 40 LSB. The bit-8 trial showed why: ``out`` fell 11 mV below ``vt`` after the switch edge and came back with a time constant of about 65 ns, because the OTA had to move a 12 pF node. Each MSB switch edge also kicked ``out`` by -40 mV and +60 mV with about 0.55 pC of channel charge.
@@ -55,16 +94,16 @@ Settling
    48 um x 2 um    4 pF         0.57 LSB                   45.0 degrees
    ==============  ===========  =========================  ====================
 
-   The 2 um, 6 pF case keeps 57.1 degrees at slow_cold and 58.1 degrees at fast_hot. Slower switch drivers (1 um gate length) made the residue worse (16 LSB at bit 8), because the kick then lands later in the bit.
+   The 2 um, 6 pF case keeps 57.1 degrees at slow_cold and 58.1 degrees at fast_hot. That bench averaged the last 40 ns of each bit. Over the preamp's whole 83 ns window the first cut leaves 0.97 LSB, and the present summing node 0.69, 0.87 and 0.89 LSB (bit 8) at typical, slow_cold and fast_hot, against 0.5 LSB. This is not met. Slower switch drivers (1 um gate length) made the residue worse (16 LSB at bit 8), because the kick then lands later in the bit.
 
 Auto-zero stores after reset
-   The stores started at whatever the first operating point left on them, and one 83 ns auto-zero phase moves a store only part of the way, so the first conversions after reset saw 1 to 10 mV between ``out`` and ``dump``. The logic now closes both auto-zero switches and tracks the input throughout reset, so the stores start at their auto-zeroed voltages and the hold capacitor is defined.
+   The stores started at whatever the first operating point left on them, and one 83 ns auto-zero phase moves a store only part of the way, so the first conversions after reset saw 1 to 10 mV between ``out`` and ``dump``. The logic then closed both auto-zero switches and tracked the input throughout reset, at code 512, which left OUT 103 mV off (see Reset under Conversion timing).
 
 Offset current
    The first whole conversion put 0.4 V at code 600 and 0.67 V at the top of the range, an offset of about +110 LSB. I_f runs about 8 % short of its mirror ratio because its drain sits only 0.2 V below ``avdd``, so I_off was near 8 uA instead of 20 uA. I_s at 127.5 uA gave -44 LSB, and 132.5 uA gives +5.6 LSB (``convert``, typical). The offset over corners follows that 0.2 V of headroom and is not bound: at fast_hot it was -45 LSB with I_s at 127.5 uA.
 
 Convergence after reset
-   With one conversion between reset and the first level, ``convert`` at typical gave a level error of 11.7 LSB, and with four it gives 4.5 LSB, with the levels that come first after reset furthest off. One 83 ns auto-zero phase leaves the store part of the way to its end value, and the store reached by the operating point in reset differs from the one that the short phases reach by about 100 mV. Making the auxiliary input four times stronger (a gain ratio of 4) did not help with one warm-up conversion (45 LSB). A scratch run of ``convert`` at typical with the levels in reverse order (0.67 V first) gave 977, 912, 793, 656, 519, 348, 176 and 59, a level error of 3 LSB, where the same levels in rising order gave 4.5 LSB. The 0.3 V level came out at 348 late in the run and at 344 early in it, so the error follows the number of conversions since reset, not the level. This is open: ``convert_typical`` is not met.
+   With one conversion between reset and the first level, ``convert`` at typical gave a level error of 11.7 LSB, and with four it gives 4.5 LSB, with the levels that come first after reset furthest off. One 83 ns auto-zero phase leaves the store part of the way to its end value, and the store reached by the operating point in reset differs from the one that the short phases reach by about 100 mV. Making the auxiliary input four times stronger (a gain ratio of 4) did not help with one warm-up conversion (45 LSB). A scratch run of ``convert`` at typical with the levels in reverse order (0.67 V first) gave 977, 912, 793, 656, 519, 348, 176 and 59, a level error of 3 LSB, where the same levels in rising order gave 4.5 LSB. The 0.3 V level came out at 348 late in the run and at 344 early in it, so the error followed the number of conversions since reset, not the level. The longer auto-zero phase, the reset at code 0 and the faster auxiliary loop removed that dependence (see Conversion timing and the entries above).
 
 Comparator
 ----------
@@ -87,23 +126,53 @@ Integrator capacitors
 Preamp current
    Each preamp input runs at 10 uA, not 5 uA, for its own noise (hand estimate 0.14 LSB against 0.18 LSB), at 14 uA more supply. It moved the fixed threshold offset from about -0.05 to -0.12 LSB.
 
+No upper clamp
+   With the code forced and the sharing capacitor empty, the current into ``cmp`` is up to 140 uA above the decision level. The diode alone then held ``cmp`` at 0.715 V at slow_cold, 5 mV below ``vt``, so the OUT cascode lost its headroom, and in the whole converter at typical ``cmp`` reached 1.08 V. The upper clamp is a 200 um by 0.5 um PMOS from ``cmp`` to ``vss`` in its own n-well, with its gate one weak-inversion source-gate voltage below the lower clamp's replica of the decision level and a half-size copy on the reference branch, so its standing current (0.60 to 0.84 uA) leaves the threshold at twice ``ibias``. ``cmp`` now stays at 0.56 to 0.60 V and at least 0.116 V below ``vt`` (``comparator_overload``, three corners), and the threshold moved by 0.0004 LSB at most (``comparator_decide``).
+
+Wide single PMOS finger
+   In the kit's model a single 20 um lv PMOS finger gives less current than a 10 um finger at the same bias (0.100 against 0.125 uA), so the clamp's standing current first came out at twice its design. Every clamp finger is 10 um or less.
+
+Clamp gate kick
+   With 1.35 pF on the upper clamp's gate, the channel charge of the 200 um clamp lifted the gate and ``cmp`` peaked 28 mV above its DC level at typical, and one slow_cold run stopped on "timestep too small" at ``ibias``. With 2.4 pF every corner runs. The cause of that timestep stop was not found.
+
+Lower clamp at fast_hot
+   The 20 um lower clamp let ``cmp`` fall to 0.075 V with 120 uA drawn. Four times the width at the same standing current holds 0.156 V.
+
+Switch-edge charge
+   The clamps hold the steady overload but not the ladder's switch edges: about 2 ns after R2 and after F0, ``cmp`` spikes to 0.7 to 0.8 V for 0.4 to 1.3 ns, while ``out`` jumps with the same kick (scratch ``convert`` at typical with ``cmp`` and ``out`` saved). The least ``out`` - ``cmp`` that ``convert`` prints comes from those spikes. This charge has to be cut at the ladder switches.
+
+Comparator's own noise
+   The comparator alone gives 0.128 and 0.138 LSB at typical and fast_hot against its 0.12 LSB share (scratch ``.noise`` of the comparator, output spectrum over the low-frequency gain). The preamp inputs give 69 % of it. Wider inputs at the same current do not help (0.140 LSB with 6 um by 4 um), and 12 um by 6 um inputs at 17 to 20 uA each give 0.121 LSB at fast_hot at 9 to 16 uA more supply, which could be paid for by switching the preamp current off outside its integration windows. This share is not met.
+
 Track-and-hold, V-I converter and reference
 -------------------------------------------
 
 Hold after auto-zero
-   ``track`` and the auto-zero pulse fall on the same clock edge. The first integration delayed ``track`` by 3 ns in the logic's model, which no gate of the logic would do. The delay is now two weak inverters at the input of the track-and-hold, so the hold starts about 3 ns after the auto-zero switch of the summing node has opened.
+   ``track`` and the auto-zero pulse fall on the same clock edge. The first integration delayed ``track`` by 3 ns in the logic's model, which no gate of the logic would do. The delay is now two weak inverters at the input of the track-and-hold, and the bottom plate opens 6.0, 6.9 and 5.8 ns after ``track`` falls at typical, slow_cold and fast_hot (``hold``).
 
 Input-pair kickback
-   ``half`` moved by 2 mV while the V-I converter started from zero, because its input pair pushed charge onto the floating sharing capacitor. The pair is 2 um by 1 um with its wells tied to the tail, and sharing stays on for about 55 ns so the converter settles before ``half`` is cut off.
+   ``half`` moved by 2 mV while the V-I converter started from zero, because its input pair pushed charge onto the floating sharing capacitor. The pair is 2 um by 1 um with its wells tied to the tail, and sharing stays on until the converter has settled. With 57 ns of sharing at fast_hot the pair's tail was still settling at 0.05 V, lifted ``half`` by 40 uV and gave 0.26 LSB of droop at 0.1 V, so sharing now lasts 82 to 107 ns.
+
+Sharing nonlinearity and the input switch
+   The junction capacitance of the hold node made the sharing nonlinear: 1.4 LSB of INL with a 4 um and 8 um transmission gate, 0.44 to 0.50 LSB with 2 um and 4 um, which reached 32 kohm at slow_cold mid-range against the plan's 8.5 kohm. The gate is now one bootstrapped 1 um NMOS with a 120 fF MIM boost capacitor, so its overdrive is about ``avdd`` at any input and its resistance 0.87 to 1.30 kohm over 0.1 to 0.7 V, with little junction on ``hold``. No gate oxide sees more than ``avdd``. The worst acquisition (0.7 V after 0.1 V) settles to 0.005 LSB and the held error is within 0.07 LSB of a line at every corner (``hold``, three corners, 0889c62).
+
+Sharing dummy
+   The half-size dummy of the sharing switch stays on with ``avdd`` on its gate for the whole conversion, and at fast_hot its gate current (about 90 pA at 0.05 V) lifted ``half`` by 0.72 LSB over a conversion at 0.1 V. The dummy was removed. The switch's own charge now gives a pedestal nearly linear in the held voltage, about 1.6 mV on the input scale at 0.4 V, which is offset and gain, not INL (scratch ``convert`` at typical). A 0.3 um sharing switch, tried to cut that charge, left 0.4 mV of sharing undone at 0.35 V and slow_cold (INL 0.75 LSB), so it stays at 1 um.
 
 Dummy timing
-   The gate and sharing dummies switched before the main devices, so their errors added. They now switch one inverter delay after the main devices.
-
-Sharing nonlinearity
-   The junction capacitance of the hold node made the sharing nonlinear: 1.4 LSB of INL with a 4 um and 8 um gate. A 2 um and 4 um gate gives 0.44 to 0.50 LSB (``hold``), at the cost of 32 kohm on-resistance at slow_cold mid-range against the 10 kohm target.
+   The gate and sharing dummies of the first cut switched before the main devices, so their errors added. They were moved one inverter delay after the main devices, before the gate was bootstrapped and the sharing dummy removed.
 
 Emptying-switch leakage
-   The switch that empties the sharing capacitor leaked 2 nA at fast_hot (14.5 LSB of droop). Longer devices leak more in this process, so two minimum-length devices are stacked. Stacking the sharing switch too made typical worse, because charge injected into the inner node bleeds back through ``half``.
+   The switch that empties the sharing capacitor leaked 2 nA at fast_hot (14.5 LSB of droop). Longer devices leak more in this process, so two minimum-length devices are stacked, and still leaked about 100 pA at 0.35 V (0.48 LSB of droop at 0.7 V). A guard device now ties the pair's inner node to ``hold``, which sits at ``half`` after sharing, so the device next to ``half`` has almost no voltage across it. Droop over a conversion is 0.092 LSB at 0.1 V and 0.040 LSB at 0.7 V at fast_hot (``hold``). What is left at 0.1 V is the V-I converter's own input gate current (15 to 25 pA).
+
+``share`` at track start
+   ``share`` was the AND of ``hold_5`` and ``track_long``, and at track start ``track_long`` rose before ``hold_5`` fell, so ``share`` pulsed for about 1 ns while the emptying switch was on. The long sharing delay now starts from ``hold_5`` itself, and ``hold`` counts no pulse at any corner.
+
+Static current
+   Most of the block's 142 nA at fast_hot was gate current of a 16 um2 NMOS load capacitor of the sharing delay, whose gate sits at ``avdd`` through the hold. It is a PMOS to ``avdd`` now, and the block draws 83 nA.
+
+Acquisition measure
+   Measuring the tracking error at the instant the bottom plate opens caught that switch's own kick of several mV. ``hold`` measures 1 ns before it.
 
 Reference loop margin
    The op-amp that forces vref/2 had 34 degrees with 0.5 pF, because the mirror gates load its output. A 2 pF Miller capacitor gives 70 degrees (``loop_reference``). Halving the second stage to save current also gave 34 degrees.
@@ -113,6 +182,11 @@ Bias core current
 
 Cascode headroom
    The mirror had 0.055 V across it at slow_cold. The cascode bias diode was resized and the cascode width doubled.
+
+Supply current
+--------------
+
+``d_cosim`` draws nothing from ``dvdd``, so ``convert`` adds 20 uA for the SAR logic to the measured supply current. That is the plan's budget for the logic and stays an estimate until the flow's power report at 6 MHz replaces it. A hand estimate from the kit's typical library gives about 10 uA (45 flip-flops from a Yosys synthesis of the logic at about 26 fJ of clock-pin energy a cycle each, with the clock tree and outputs). The analog blocks draw, in an operating point in reset at typical (scratch): reference 247 uA (120 uA of it into the ladder and 40 uA of bias to the other blocks), summing node 491 uA, V-I converter 53 uA, comparator 35 uA, and the track-and-hold nearly nothing. A 900 kohm ``vt`` divider (1.3 uA instead of 4 uA) was tried and dropped, because ``vt`` is kicked by the OTA inputs at each full-scale code step and must recover before the auto-zero phase ends.
 
 Linearity sweep
 ---------------
