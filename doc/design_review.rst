@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each reviewer worked concrete cases by hand at the worst corner, with real loads, and reported only faults that could be shown. A second pass read the fixed plan for faults that the fixes brought in (rows 13 to 17). The table keeps each finding, the fix that the design carries, and the bench or test that covers it. Where the covering test is not built yet, the column says so and ``signoff/pending`` lists it. Figures in the table come from block benches run while the blocks were sized, between commits 9b137a9 and 29ddc35.
+The plan was reviewed before any circuit was designed. Each reviewer worked concrete cases by hand at the worst corner, with real loads, and reported only faults that could be shown. A second pass read the fixed plan for faults that the fixes brought in (rows 13 to 17). The table keeps each finding, the fix that the design carries, and the bench or test that covers it. Where the covering test is not built yet, the column says so and ``signoff/pending`` lists it. Figures in rows 1 to 17 come from block benches run while the blocks were sized, between commits 9b137a9 and 29ddc35, and those in later rows from the benches named, from commit 0a2ab47 on.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,122 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - moderate
      - The sharing capacitor is disconnected after sharing.
      - ``hold`` bench droop at fast_hot with 0.1 V in (0.31 LSB over 2 us).
+   * - 18
+     - Each 83 ns auto-zero phase ended with the terminal still moving, 1.7 to 1.9 mV from ``vt``, so OUT minus DUMP at the strobes drifted from -700 to +80 uV over twelve conversions and the level error was 4.5 LSB at typical.
+     - serious
+     - The phase runs a whole period from F0 to F1, the code moves to its auto-zero value on the bit-0 ``done``, and the held part of the gate compensation is switched out during auto-zero, which triples the auxiliary crossing. The store is 3 pF.
+     - ``autozero`` prints each store's residue after one phase from the worst disturbance, at every corner (own rows ``autozero_out`` and ``autozero_dump``); ``convert`` prints ``terminal_uv`` (own row ``terminal``). DUMP's residue at fast_hot and the terminal difference are not met and are listed.
+   * - 19
+     - Reset auto-zeroed both terminals at code 512, so OUT left reset 103 mV off, and a release while ``clk`` was high gave an ``eoc`` with ``d`` = 512.
+     - serious
+     - Reset holds code 0 with both switches closed, the release is synchronised to ``clk``, and four conversions run with ``eoc`` low.
+     - ``convert`` and ``sar_cosim`` check that ``eoc`` stays low until the first valid conversion and read codes from it on. Release at several clock phases comes with the logic bench.
+   * - 20
+     - ``cmp`` had no upper clamp and reached 0.9 to 1.03 V at typical while the code was forced, 42 mV below ``out``, and the preamp still carried 6 mV 42 ns after R2.
+     - serious
+     - An upper clamp biased from the lower clamp's replica of the decision level, about 0.15 V above it, with a half-size copy on the reference branch.
+     - ``comparator_overload`` at every corner (own rows ``comparator_overload`` and ``cmp_headroom``, least 0.116 V at slow_cold); ``convert`` prints the least ``out`` - ``cmp`` and ``pa`` - ``pb`` at the 0.4 V level's MSB start.
+   * - 21
+     - Comparator-input noise of 1.5 to 2.0 LSB, most of it from the reference's bias core and op-amp, the V-I op-amp and the summing node's bias master.
+     - serious
+     - Not fixed yet. The per-device ranking is in the design notes.
+     - ``comparator_noise`` at every corner; the row is listed as not met.
+   * - 22
+     - At fast_hot the offset was -48 LSB, which clipped the 0.13 V level, and the gain error -5.9 %.
+     - serious
+     - Not fixed yet. At fast_hot the present converter clips the low level too.
+     - ``convert`` at fast_hot; listed as not met.
+   * - 23
+     - At slow_cold ``convert`` stopped on its operating point and two ``linearity`` samples gave no figure.
+     - serious
+     - Not fixed yet.
+     - Every row at every corner in CI; listed as not met.
+   * - 24
+     - ``hold`` tracked 250 ns from 0.8 V minus the level, not as the converter does; at slow_cold the 34 ns time constant left 2 mV of a step, and ``share`` pulsed for 1 ns at track start.
+     - moderate
+     - A bootstrapped 1 um input switch (1.3 kohm at slow_cold), ``share`` started from the hold delay itself, and the bench tracks for one period from the previous ``half``. ``convert`` alternates low and high levels.
+     - ``hold`` at every corner (own rows ``hold_acquire``, ``hold_linearity``, ``hold_droop_low`` and ``hold_droop_high``); it counts ``share`` pulses.
+   * - 25
+     - ``d_cosim`` draws nothing from ``dvdd``, so the supply figure left the logic out.
+     - serious
+     - ``convert`` adds the plan's 20 uA for the logic, an estimate until the flow's power report serves.
+     - ``convert`` prints ``supply_ma`` with ``logic_ma_estimate``.
+   * - 26
+     - Benches passed while the circuit was wrong: a dead reference core, a ramp standing in for missing codes, a 40 ns settling window, an A loop never opened, ``node_a`` tied to an ideal source, ``vt`` at a fixed 0.74 V, a failed ``meas`` keeping its value, and 100 of 130 ``done`` edges checked.
+     - serious
+     - ``startup`` requires each current within 10 % of its design value; ``linearity`` writes no transfer from a short sweep and the reader wants exactly 1024 codes; ``summing_settle`` averages the 83 ns window; ``loop_summing`` opens the A loop at 0.1 and 0.7 V input with the V-I converter; ``loop_vi`` uses the summing node's own ``node_a``; the loop benches take ``vt`` at two thirds of the supply; ``loop_vi`` starts each measure from a value that fails; ``convert`` checks one ``done`` at every strobe of its eight conversions.
+     - The tcltest case ``transfer-half``; each bench named.
+   * - 27
+     - The 2 um ladder unit gave 0.975 LSB of DNL in one of eight samples at slow_cold.
+     - serious
+     - Not fixed yet.
+     - ``ladder_mc`` and ``linearity`` at slow_cold; listed.
+   * - 28
+     - The emptying switch leaked most with 0.35 V on ``half``, about 0.6 LSB over a conversion at fast_hot.
+     - moderate
+     - A guard ties the stacked pair's inner node to ``hold``, which sits at ``half`` after sharing.
+     - ``hold`` droop at 0.1 and 0.7 V input (0.092 and 0.040 LSB at fast_hot).
+   * - 29
+     - ``d`` and ``eoc`` changed on the same edge.
+     - moderate
+     - ``eoc`` rises at R1, half a cycle after ``d`` moves at F0.
+     - ``convert`` and ``sar_cosim`` find each ``eoc`` at R1 and read ``d`` at F0 plus 20 ns. Latching ``d`` on ``eoc`` comes with the logic bench.
+   * - 30
+     - An upper clamp at a fixed ``vt`` - 0.15 V would leak about 2 uA (17 LSB) at the decision at slow_cold.
+     - serious
+     - The clamp takes its level from the replica of the decision level and has a matched copy in the reference branch.
+     - ``comparator_decide`` near the threshold at every corner (own row ``comparator_decisions``; the threshold moved by 0.0004 LSB at most).
+   * - 31
+     - The auxiliary loop could not settle a store in one 83 ns phase as sized.
+     - serious
+     - The phase is a whole period, and the held compensation is switched out in auto-zero with every node defined.
+     - ``autozero`` at every corner; ``loop_summing`` opens the auto-zero loops at the auxiliary input.
+   * - 32
+     - The noise budget added to more than 0.25 LSB.
+     - serious
+     - Budget rebooked at fast_hot to 0.244 LSB. The comparator alone gives 0.128 to 0.138 LSB against its 0.12 LSB share.
+     - ``comparator_noise``; listed as not met.
+   * - 33
+     - Filters on the bias lines would leave the currents 20 to 53 % short 5 us after the supply ramp.
+     - serious
+     - The filters are not built yet. ``startup`` now requires every current within 10 % of its design value.
+     - ``startup`` at every corner.
+   * - 34
+     - Alternating the auto-zero codes in reset needed a flip-flop that starts unknown.
+     - serious
+     - Reset holds code 0 with both switches closed and every register reset, and the release is synchronised.
+     - The Icarus reset test comes with the logic bench; ``sar_cosim`` converts from the first valid conversion.
+   * - 35
+     - The track-and-hold's 23 ns time constant left 0.64 LSB of the worst acquisition, from 0.05 V on ``half`` to a 0.7 V input.
+     - moderate
+     - The bootstrapped switch gives 1.3 kohm at slow_cold, and the worst acquisition settles to 0.005 LSB.
+     - ``hold`` (own row ``hold_acquire``).
+   * - 36
+     - At fast_hot the ladder's gate current (6.9 nA a unit) gave 1.42 to 2.12 LSB of DNL in all eight samples.
+     - serious
+     - Not fixed yet. The DNL and INL rows are judged at fast_hot too.
+     - ``linearity`` and ``ladder_mc`` at slow_cold and fast_hot; listed.
+
+The first whole converter was then reviewed from its netlists, benches and logic and from runs of ``convert`` and ``comparator_noise`` at the landed commit (rows 18 to 29). A review of the fixes added rows 30 to 35, and row 36 was found while the figures were checked at fast_hot. Rows marked "not fixed yet" stand in ``signoff/pending``.
+
+A second reading of the plan, with no simulation, gave the two cases below. Both held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The preamp's only timing input is ``strobe``; with an AND-type strobe gate it integrates the forced-code and empty-``half`` currents from F0 to R3, so the MSB near mid-scale is decided on 2.5 cycles of history.
+     - serious
+     - The strobe gate is OR-type, so the strobe stays high and holds the preamp in reset from R0 to F2, and the MSB is integrated from F2 to R3 like every bit; the upper clamp keeps ``cmp`` and the preamp in range while the code is forced.
+     - ``convert`` converts 0.4 V, whose code lies a few LSB from the MSB decision, and prints ``pa`` - ``pb`` at its F2; ``comparator_overload`` decides 0.5 LSB after the overload of both signs.
+   * - P2
+     - With ``R_ref`` = ``R_in`` the reference branch carries 120 uA, and the logic's current is not in the supply figure, so the converter would draw 860 uA while the bench reads 840 uA.
+     - serious
+     - ``R_ref`` is four units of ``R_in`` a half with a 4:1 mirror to ``I_ref`` (30 uA in the branch), and ``convert`` adds the logic's current.
+     - ``convert`` prints ``supply_ma`` with ``logic_ma_estimate``.
