@@ -52,7 +52,7 @@ cwire_node_a node_a vss 100f
 * Input-side regulated cascode, the A loop
 * sense and src are one net in use, and the loop bench opens them apart.
 .subckt input_cascode sense src drain ref nbias avdd vss
-xota ref sense ref ref gate nbias avdd vss ota
+xota ref sense ref ref gate nbias avdd vss ota bias_scale=1
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * carries I_f - I_in, 20 to 140 uA, the same device as the OUT cascode
 xcomp avdd gate avdd avdd sg13_lv_pmos w=130u l=5u ng=13
