@@ -27,6 +27,26 @@ Ladder-alone Monte Carlo
 Gate leakage bends the transfer
    Thin-oxide gate current into the grounded gates grows with unit area, and the low slices leak as much as the high ones while they carry far less current. With the terminals forced, the nominal major-carry DNL was 0.13 LSB at slow_cold, 0.77 LSB at typical and 3.05 LSB at fast_hot (scratch runs). Shorter units (48 um by 2 um) gave 0.13 LSB at typical but match worse. The 4 um units were first kept for the slow_cold DNL row and then halved for settling (see Unit size). At fast_hot each 48 um by 2 um unit draws 6.9 nA, and the DNL and INL rows, now judged at fast_hot too, are not met there.
 
+Gate current against length
+   ``ladder_mc`` now sweeps all 1024 codes with both terminals at ``vt`` and the units' real gates at ``vss``, and prints the current that the gates draw. With the 48 um by 2 um unit it gives 0.19 to 0.97 LSB of DNL in eight samples at slow_cold and 1.36 to 1.93 LSB at fast_hot, INL up to 1.35 LSB. Nominal scratch runs of the same R-2R ladder frame the length (W/L = 24, gates at ``vss``). Velocity saturation bows the transfer at short length (0.36 LSB at 0.5 um, 0.31 at 1 um and 0.07 at 2 um, slow_cold). Gate current bends it at long length, because every unit leaks about the same current while the low slices carry little:
+
+   ========  ==============  =====================
+   L (um)    DNL, fast_hot   Gate current a unit
+   ========  ==============  =====================
+   0.5       0.10 LSB        0.48 nA
+   1         0.37 LSB        1.67 nA
+   2         1.60 LSB        6.09 nA
+   3.5       4.91 LSB        18.1 nA
+   ========  ==============  =====================
+
+   So gate current wants L below about 1.3 um, while mismatch at slow_cold wants about 2.8 um or more. No unit length of this R-2R ladder meets both. The rows ``dnl`` and ``inl`` stay open.
+
+Raised gate bias
+   Units with their gates at 0.3 V instead of ``vss`` draw 4.4 times less gate current at fast_hot. The switches' on level must then equal the units' gate within about 0.2 mV (5 mV gave 2.5 to 3 LSB of DNL), and the switch-gate charge of a conversion (8.9 pC, 4.5 uA on average) dumped on that node left 1 to 2 LSB tails in ``summing_settle`` with 1 to 10 kohm of bias impedance. At slow_cold any bias above 0.1 V broke the MSB carry and the budget of ``top``. It was dropped.
+
+Segmented ladder, not taken
+   Binary-weighted arms for bits 9 to 5, each hanging from ``top`` so that its gate current scales with its own current and shows up as gain, over an R-2R tail for bits 4 to 0, all built from one 5.25 um by 3.5 um finger, gave 0.11 to 0.45 LSB of DNL at slow_cold and 0.19 to 0.39 LSB at fast_hot in eight samples (``ladder_mc``, scratch branch b2a19a9), and raised the summing loops' margins to 63 degrees or more. Its MSB residue in ``summing_settle`` rose to 1.74 LSB at typical and 2.26 LSB at fast_hot, because the DUMP loop's compensation was placed for the R-2R ladder's pole. It also leaves the R-2R ladder of the specification and the layout plan around the MSB slice, so it needs a design review before it can be taken, and is not in the design.
+
 Summing node
 ------------
 
