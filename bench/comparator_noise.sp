@@ -116,11 +116,11 @@ set sources = ( $sources n.xref.xrvtlower2.nr1 n.xref.xrvtupper.nr1 n.xref.xrzer
 set sources = ( $sources r.xref.xcpquiet.r1 r.xref.xcquiet1.r1 r.xref.xcquiet2.r1 r.xref.xcquiet3.r1 )
 set sources = ( $sources r.xref.xcquiet4.r1 r.xref.xcrelease.r1 r.xref.xcvt.r1 )
 set sources = ( $sources n.xvi.xmvi.nsg13_lv_pmos n.xvi.xnbias.nsg13_lv_nmos n.xvi.xncas.nsg13_lv_nmos n.xvi.xncas1.nsg13_lv_nmos )
-set sources = ( $sources n.xvi.xncas2.nsg13_lv_nmos n.xvi.xnpbias.nsg13_lv_nmos n.xvi.xnsecond.nsg13_lv_nmos n.xvi.xnsink1.nsg13_lv_nmos )
-set sources = ( $sources n.xvi.xnsink2.nsg13_lv_nmos n.xvi.xpcas.nsg13_lv_pmos n.xvi.xpin1.nsg13_lv_pmos n.xvi.xpin2.nsg13_lv_pmos )
-set sources = ( $sources n.xvi.xpload1.nsg13_lv_pmos n.xvi.xpload2.nsg13_lv_pmos n.xvi.xppbias.nsg13_lv_pmos n.xvi.xpsecond.nsg13_lv_pmos )
-set sources = ( $sources n.xvi.xptail.nsg13_lv_pmos n.xvi.xrlower.nr1 n.xvi.xrupper.nr1 n.xvi.xrzero.nr1 )
-set sources = ( $sources r.xvi.xcmiller.r1 )
+set sources = ( $sources n.xvi.xncas2.nsg13_lv_nmos n.xvi.xnpbias.nsg13_lv_nmos n.xvi.xnsbias.nsg13_lv_nmos n.xvi.xnsecond.nsg13_lv_nmos )
+set sources = ( $sources n.xvi.xnsink1.nsg13_lv_nmos n.xvi.xnsink2.nsg13_lv_nmos n.xvi.xpcas.nsg13_lv_pmos n.xvi.xpin1.nsg13_lv_pmos )
+set sources = ( $sources n.xvi.xpin2.nsg13_lv_pmos n.xvi.xpload1.nsg13_lv_pmos n.xvi.xpload2.nsg13_lv_pmos n.xvi.xppbias.nsg13_lv_pmos )
+set sources = ( $sources n.xvi.xpsbias.nsg13_lv_pmos n.xvi.xpsecond.nsg13_lv_pmos n.xvi.xptail.nsg13_lv_pmos n.xvi.xrlower.nr1 )
+set sources = ( $sources n.xvi.xrupper.nr1 n.xvi.xrzero.nr1 r.xvi.xcmiller.r1 )
 set sources = ( $sources n.xsum.xbias_a.nsg13_lv_pmos n.xsum.xbias_ad.nsg13_lv_nmos n.xsum.xbias_diode.nsg13_lv_nmos n.xsum.xbias_pd.nsg13_lv_pmos )
 set sources = ( $sources n.xsum.xbias_pn.nsg13_lv_nmos n.xsum.xfeed.nsg13_lv_pmos n.xsum.xload_dump.nsg13_lv_nmos n.xsum.xref_res.nr1 )
 set sources = ( $sources n.xsum.xref_sink.nsg13_lv_nmos n.xsum.xreg_a.xcasc.nsg13_lv_pmos n.xsum.xreg_a.xcomp.nsg13_lv_pmos n.xsum.xreg_a.xota.xaux_m.nsg13_lv_nmos )
