@@ -194,6 +194,24 @@ Static current
 Acquisition measure
    Measuring the tracking error at the instant the bottom plate opens caught that switch's own kick of several mV. ``hold`` measures 1 ns before it.
 
+Bias-line filters
+   Every mirrored current reaches ``cmp``, so noise on the reference's ``gate`` line is a common fluctuation of ``I_ref``, ``I_f``, ``I_s``, ``I_k`` and the comparator's bias, and the core's noise reached the comparator input through the op-amp's bias currents: ``xpcore1``, ``xpcore2`` and ``xncore1`` gave 41 % of the noise power at typical (scratch ``.noise`` with per-device output). The output mirrors now take ``gate`` through 1 Mohm of rppd and 20 pF of MIM to ``avdd`` (a corner near 8 kHz), and the output cascodes their own filtered copy of ``pcas`` (1 Mohm, 5 pF). A PMOS capacitor would leak 10.6 nA per 1000 um2 at fast_hot. Each filter is bypassed by a transmission gate that a slow timer (0.5 pF charged by about 15 nA from the core, held empty while ``start`` is high) keeps closed until about 15 us after the core has started. The reference op-amp's first stage was halved (tail 4 uA), because its noise is now filtered. ``comparator_noise`` fell from 1.60, 1.47 and 1.79 LSB to 0.945, 0.907 and 1.073 LSB at typical, slow_cold and fast_hot (noise branch 18892a4), and the core now gives 0.015 LSB.
+
+PMOS-only bypass
+   ``gate`` starts near ``vss`` during the supply ramp, so a PMOS bypass could not pull the filtered node down, which lagged by 0.4 V, and ``startup`` gave 27.6 us. A transmission gate serves. With 2 um and 1 um devices it was nearly off at slow_cold, where ``gate`` sits at mid-supply, and gave about 10 us; 8 um PMOS and 4 um NMOS give 0.37 us.
+
+Cascode bias noise
+   Once ``gate`` was filtered, noise on ``pcas`` no longer cancelled between the reference branch and the outputs, so the output cascodes got their own filtered copy.
+
+V-I op-amp noise
+   The V-I op-amp's input noise goes straight into ``I_in``. Its sinks are now 4 um by 4 um on their own 5 uA bias diode, and the pair 4 um by 0.5 um, twice the W/L at the same 2 um2 of gate. Lifting the fold nodes for longer sinks put them at 0.41 V at fast_hot and took the pair out of saturation (``vi_dc`` INL 0.51 LSB). A wider pair spoiled the held voltage at fast_hot through its kickback onto ``half`` (held INL 0.61 LSB at 16 um by 1 um, 0.25 at 8 um by 1 um, 0.048 at 4 um by 0.5 um). A doubled tail bowed the V-I transfer by 0.17 to 0.20 LSB at typical, which was not traced. The V-I op-amp still gives 0.52 LSB against its 0.07 LSB share, which would take several times its current.
+
+What the noise is now
+   The largest sources left are the summing node's bias master (``xbias_pd`` 0.43 LSB and ``xbias_pn`` 0.39 LSB at typical, mid-scale), which feeds ``I_f`` and ``I_k`` unfiltered, the V-I op-amp's pair and loads (0.18 to 0.21 LSB each), and at 0101010101 the OUT and DUMP auto-zero input switches (0.24 LSB each). ``comparator_noise`` prints the five largest at every corner.
+
+Start-up design values
+   ``startup`` judged ``I_ref`` against a fixed 120 uA, which is 10.7 % off at slow_cold because the resistor corner moves it (``R_in`` tracks it). The design values are now scaled by a copy of the eight ``R_ref`` units in the bench.
+
 Reference loop margin
    The op-amp that forces vref/2 had 34 degrees with 0.5 pF, because the mirror gates load its output. A 2 pF Miller capacitor gives 70 degrees (``loop_reference``). Halving the second stage to save current also gave 34 degrees.
 
