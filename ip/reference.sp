@@ -14,13 +14,6 @@ xpstart start vss avdd avdd sg13_lv_pmos w=0.15u l=10u ng=1 $ long channel keeps
 xnstartoff start core_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls start low once the core runs
 xnstart core_p start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ draws current from core_p while start is high
 
-* filter release, a few us after start falls
-xnrelease release start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ holds release low while start is high
-xprelease release core_p avdd avdd sg13_lv_pmos w=0.15u l=10u ng=1 $ about 15 nA from the core mirror
-xcrelease release vss cap_cmim w=18u l=18u $ about 0.5 pF, release crosses mid-supply about 15 us after start falls
-xnbypass bypass release vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ bypass is high until release crosses
-xpbypass bypass release avdd avdd sg13_lv_pmos w=0.5u l=1u ng=1
-
 * op-amp biases
 xpcas ncas core_p avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ 4 uA for the NMOS cascode bias
 xncas ncas ncas vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ weak diode puts the fold nodes near 0.2 V
@@ -28,15 +21,15 @@ xnpcas pcas core_n vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 4 uA for the PMOS casco
 xppcas pcas pcas avdd avdd sg13_lv_pmos w=2u l=1.5u ng=1 $ sized for 0.1 V across the mirror units at slow_cold
 
 * op-amp input pair, folded
-xptail tail core_p avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ 4 uA tail, its noise reaches no output through the filter
+xptail tail core_p avdd avdd sg13_lv_pmos w=8u l=1u ng=2 $ 8 uA tail
 xpin1 fold1 divider tail tail sg13_lv_pmos w=2u l=1u ng=1 $ same pair as the V-I op-amp
 xpin2 fold2 sense tail tail sg13_lv_pmos w=2u l=1u ng=1 $ matches xpin1
-xnsink1 fold1 core_n vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 4 uA, saturated at 0.15 V
-xnsink2 fold2 core_n vss vss sg13_lv_nmos w=2u l=1u ng=1 $ matches xnsink1
+xnsink1 fold1 core_n vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 8 uA, saturated at 0.15 V
+xnsink2 fold2 core_n vss vss sg13_lv_nmos w=4u l=1u ng=1 $ matches xnsink1
 xncas1 mirror ncas fold1 vss sg13_lv_nmos w=2u l=0.5u ng=1 $ folded cascode
 xncas2 first ncas fold2 vss sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xncas1
-xpload1 mirror mirror avdd avdd sg13_lv_pmos w=2u l=1u ng=1 $ mirror load at the density of xpsecond
-xpload2 first mirror avdd avdd sg13_lv_pmos w=2u l=1u ng=1 $ matches xpload1
+xpload1 mirror mirror avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ mirror load
+xpload2 first mirror avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ matches xpload1
 
 * op-amp second stage
 xpsecond gate first avdd avdd sg13_lv_pmos w=16u l=1u ng=4 $ 16 uA, four times the load density
@@ -65,59 +58,28 @@ xrref7 ref6 ref7 vss rppd w=2u l=19.1u b=0
 xrref8 ref7 vss vss rppd w=2u l=19.1u b=0
 
 * ladder source, 12 units of 10 uA, cascoded for output resistance
-xptop1 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
-xptop2 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop3 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop4 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop5 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop6 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop7 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop8 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop9 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop10 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop11 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xptop12 topc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xpctop top pquiet topc avdd sg13_lv_pmos w=192u l=0.5u ng=48 $ 16 um a unit, as xpcref
+xptop1 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
+xptop2 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop3 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop4 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop5 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop6 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop7 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop8 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop9 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop10 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop11 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xptop12 topc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpctop top pcas topc avdd sg13_lv_pmos w=192u l=0.5u ng=48 $ 16 um a unit, as xpcref
 
 * bias outputs, 1, 2 and 1 units
-xpvi vic quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
-xpcvi ibias_vi pquiet vic avdd sg13_lv_pmos w=16u l=0.5u ng=4 $ one unit, as xpcref
-xpsum1 sumc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
-xpsum2 sumc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
-xpcsum ibias_sum pquiet sumc avdd sg13_lv_pmos w=32u l=0.5u ng=8 $ two units, as xpcref
-xpcmp cmpc quiet avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
-xpccmp ibias_cmp pquiet cmpc avdd sg13_lv_pmos w=16u l=0.5u ng=4 $ one unit, as xpcref
-
-* gate filter of the output mirrors
-* The outputs take gate through a 1 Mohm, 20 pF low-pass near 8 kHz, so neither the
-* core nor the op-amp reaches cmp within the preamp window. The capacitor is MIM
-* because a MOS capacitor leaks about 10 pA/um2 at fast_hot, which the resistor would
-* turn into millivolts on quiet.
-xrquiet1 gate quiet1 vss rppd w=0.5u l=388u b=0 $ 200 kohm
-xrquiet2 quiet1 quiet2 vss rppd w=0.5u l=388u b=0
-xrquiet3 quiet2 quiet3 vss rppd w=0.5u l=388u b=0
-xrquiet4 quiet3 quiet4 vss rppd w=0.5u l=388u b=0
-xrquiet5 quiet4 quiet vss rppd w=0.5u l=388u b=0
-xcquiet1 quiet avdd cap_cmim w=57u l=57u $ about 5 pF, held against avdd as gate is
-xcquiet2 quiet avdd cap_cmim w=57u l=57u
-xcquiet3 quiet avdd cap_cmim w=57u l=57u
-xcquiet4 quiet avdd cap_cmim w=57u l=57u
-* Bypass the filter with a transmission gate, because gate starts near vss and a PMOS
-* alone cannot pull quiet down to it.
-xpshort quiet release gate avdd sg13_lv_pmos w=8u l=0.13u ng=2 $ shorts the filter until release rises
-xnshort quiet bypass gate vss sg13_lv_nmos w=4u l=0.13u ng=1
-
-* cascode bias filter of the outputs
-* Once quiet is filtered, pcas noise no longer cancels between the reference branch and
-* the outputs, so the output cascodes get their own filtered copy.
-xrpquiet1 pcas pquiet1 vss rppd w=0.5u l=388u b=0 $ 200 kohm
-xrpquiet2 pquiet1 pquiet2 vss rppd w=0.5u l=388u b=0
-xrpquiet3 pquiet2 pquiet3 vss rppd w=0.5u l=388u b=0
-xrpquiet4 pquiet3 pquiet4 vss rppd w=0.5u l=388u b=0
-xrpquiet5 pquiet4 pquiet vss rppd w=0.5u l=388u b=0
-xcpquiet pquiet avdd cap_cmim w=57u l=57u $ about 5 pF
-xppshort pquiet release pcas avdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as xpshort
-xnpshort pquiet bypass pcas vss sg13_lv_nmos w=4u l=0.13u ng=1
+xpvi vic gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
+xpcvi ibias_vi pcas vic avdd sg13_lv_pmos w=16u l=0.5u ng=4 $ one unit, as xpcref
+xpsum1 sumc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
+xpsum2 sumc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpcsum ibias_sum pcas sumc avdd sg13_lv_pmos w=32u l=0.5u ng=8 $ two units, as xpcref
+xpcmp cmpc gate avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 $ 10 uA unit, 0.1 V or more across it
+xpccmp ibias_cmp pcas cmpc avdd sg13_lv_pmos w=16u l=0.5u ng=4 $ one unit, as xpcref
 
 * terminal voltage, two thirds of avdd, decoupled
 xrvtupper avdd vt vss rppd w=0.5u l=194u b=0 $ 100 kohm, 4 uA through the divider

@@ -8,19 +8,15 @@ xnpbias pbias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 5 uA for the PMOS bias
 xppbias pbias pbias avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ PMOS bias diode at the density of the tail
 xpcas ncas pbias avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ 5 uA for the cascode bias
 xncas ncas ncas vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ weak diode puts the fold nodes near 0.2 V
-xpsbias sbias pbias avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ 5 uA for the sink bias
-xnsbias sbias sbias vss vss sg13_lv_nmos w=2u l=4u ng=1 $ long diode, half of each sink
 
 * input pair, folded
 * The pair's wells are tied to its tail so that the gate charge seen by the
-* floating sharing capacitor does not change with the held voltage. Its noise
-* reaches I_in through R_in. A larger pair held its voltage worse at fast_hot
-* (8 um2 gave 0.25 LSB of held INL), so the gate area stays at 2 um2.
+* floating sharing capacitor does not change with the held voltage.
 xptail tail pbias avdd avdd sg13_lv_pmos w=8u l=1u ng=2 $ 10 uA tail
-xpin1 fold1 half tail tail sg13_lv_pmos w=4u l=0.5u ng=1 $ 2 um2 against kickback into half, W/L of 8 for the gm that sinks and loads are referred to
-xpin2 fold2 mid tail tail sg13_lv_pmos w=4u l=0.5u ng=1 $ matches xpin1
-xnsink1 fold1 sbias vss vss sg13_lv_nmos w=4u l=4u ng=1 $ 10 uA, long for a lower gm and flicker noise, saturated at 0.16 V
-xnsink2 fold2 sbias vss vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xnsink1
+xpin1 fold1 half tail tail sg13_lv_pmos w=2u l=1u ng=1 $ small gate area against kickback into half
+xpin2 fold2 mid tail tail sg13_lv_pmos w=2u l=1u ng=1 $ matches xpin1
+xnsink1 fold1 ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 10 uA, saturated at 0.15 V
+xnsink2 fold2 ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 $ matches xnsink1
 xncas1 mirror ncas fold1 vss sg13_lv_nmos w=2u l=0.5u ng=1 $ 5 uA folded cascode
 xncas2 first ncas fold2 vss sg13_lv_nmos w=2u l=0.5u ng=1 $ matches xncas1
 xpload1 mirror mirror avdd avdd sg13_lv_pmos w=4u l=1u ng=1 $ 5 uA mirror load
