@@ -3,7 +3,7 @@
 .include ../ip/ladder.sp
 .include ../ip/summing_node.sp
 
-.param start_offset = 10m
+.param start_offset = 15m
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -74,7 +74,7 @@ vsense_out out_ladder out 0
 vsense_dump dump_ladder dump 0
 xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
 
-* Start both stores 10 mV above vt, further from their settled values than a conversion
+* Start both stores 15 mV above vt, further from their settled values than a conversion
 * leaves them. The stores then need no auto-zero in the operating point.
 .ic v(xsum.hold_out)={2*vdd/3 + start_offset} v(xsum.hold_dump)={2*vdd/3 + start_offset}
 
