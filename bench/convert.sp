@@ -55,6 +55,14 @@ ceoc eoc 0 10f
 
 xadc vin vref clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc avdd dvdd 0 katladdersar
 
+* start state
+* The logic drives track and both auto-zero switches low at the operating point,
+* so the hold node, half and the two auto-zero stores sit on capacitors with no
+* DC path. Start them at their running values, or the operating point has no
+* defined solution and fails at slow_cold.
+.ic v(xadc.hold)=0.67 v(xadc.half)=0.335
++ v(xadc.xsumming_node.hold_out)={2*vdd/3} v(xadc.xsumming_node.hold_dump)={2*vdd/3}
+
 .control
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.comp_q) v(xadc.comp_done) v(xadc.strobe) i(vavdd) i(vdvdd)
