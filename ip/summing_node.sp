@@ -6,17 +6,20 @@
 * bias master
 xbias_diode ibias_sum ibias_sum vss vss sg13_lv_nmos w=4u l=1u
 * 20 uA from the port, 5 uA/um density shared by the OTAs
-xbias_pn pbias ibias_sum vss vss sg13_lv_nmos w=4u l=1u
+xbias_pc pbias ncg pn_mid vss sg13_lv_nmos w=8u l=0.5u ng=2
+* Cascode the master so its drain sits near the diode's own Vgs. Uncascoded, it
+* saw 0.51 to 0.84 V over the corners and its current moved by 7 %, which put
+* I_off 161 LSB high at slow_cold and 105 LSB low at fast_hot.
+xbias_pn pn_mid ibias_sum vss vss sg13_lv_nmos w=4u l=1u
 xbias_pd pbias pbias avdd avdd sg13_lv_pmos w=16u l=1u
 * 20 uA into the PMOS master, 1.25 uA/um keeps the sources near 0.15 V saturation
 
 * input-side source and sink
-xfeed node_a pbias avdd avdd sg13_lv_pmos w=128u l=1u ng=8
-* I_f = 160 uA, 8 times the master
-xsink cmp ibias_sum vss vss sg13_lv_nmos w=26.5u l=1u ng=4
-* I_s = 132.5 uA. I_f runs about 8% short of its mirror ratio at typical, because its
-* drain sits only 0.2 V below avdd, so this brings I_off = I_f + I_k - I_s - I_dq back
-* to about 20 uA and centres the codes on 0.1 to 0.7 V.
+xfeed node_a pbias avdd avdd sg13_lv_pmos w=138.2u l=1u ng=9
+* I_f = 160 uA at typical. Its drain sits only 0.2 V below avdd, so it runs short of
+* its mirror ratio, and the width sets I_off = I_f + I_k - I_s - I_dq near I_ref/6.
+xsink cmp ibias_sum vss vss sg13_lv_nmos w=28u l=1u ng=7
+* I_s = 139 uA in fingers of the diode's 4 um, so the ratio holds over the corners
 
 * A loop reference
 xref_sink ref_a ibias_sum vss vss sg13_lv_nmos w=2u l=1u
@@ -28,9 +31,14 @@ xref_cap ref_a avdd cap_cmim w=26u l=26u
 * 1 pF, holds ref_a against the OTA input kickback
 
 * A OTA bias at one fifth density
-xbias_a nbias_a pbias avdd avdd sg13_lv_pmos w=1.6u l=1u
+xbias_a ncg pbias avdd avdd sg13_lv_pmos w=1.25u l=1u
+xbias_at ncg ncg nbias_a vss sg13_lv_nmos w=0.8u l=0.5u
+* a tenth of xbias_pc at its density, so ncg sets pn_mid near nbias_a
 xbias_ad nbias_a nbias_a vss vss sg13_lv_nmos w=2u l=1u
 * 2 uA into 2 um, 1 uA/um, so the A OTA draws about 21 uA
+xbias_start ncg vss avdd avdd sg13_lv_pmos w=0.15u l=10u
+* The master cascode and this branch feed each other and also rest at zero current.
+* A weak pull-up on ncg leaves only the running state and adds 0.3 to 0.7 uA.
 
 * OUT and DUMP regulated cascodes
 xreg_out out out cmp vt az_out hold_out hold_out ibias_sum pbias avdd vss regulated_cascode
