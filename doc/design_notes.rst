@@ -100,10 +100,21 @@ Auto-zero stores after reset
    The stores started at whatever the first operating point left on them, and one 83 ns auto-zero phase moves a store only part of the way, so the first conversions after reset saw 1 to 10 mV between ``out`` and ``dump``. The logic then closed both auto-zero switches and tracked the input throughout reset, at code 512, which left OUT 103 mV off (see Reset under Conversion timing).
 
 Offset current
-   The first whole conversion put 0.4 V at code 600 and 0.67 V at the top of the range, an offset of about +110 LSB. I_f runs about 8 % short of its mirror ratio because its drain sits only 0.2 V below ``avdd``, so I_off was near 8 uA instead of 20 uA. I_s at 127.5 uA gave -44 LSB, and 132.5 uA gives +5.6 LSB (``convert``, typical). The offset over corners follows that 0.2 V of headroom and is not bound: at fast_hot it was -45 LSB with I_s at 127.5 uA.
+   The first whole conversion put 0.4 V at code 600 and 0.67 V at the top of the range, an offset of about +110 LSB. I_f runs about 8 % short of its mirror ratio because its drain sits only 0.2 V below ``avdd``, so I_off was near 8 uA instead of 20 uA. I_s at 132.5 uA gave +5.6 LSB at typical (``convert``, 29ddc35).
+
+Offset over the corners
+   With I_s at 132.5 uA the codes were 211, 807, 332, 944, 502, 1023, 671 and 1023 at slow_cold (offset +166 LSB, the two top levels clipped, level error 86.4 LSB, 52b56e2) and 0, 511, 44, 655, 215, 839, 383 and 771 at fast_hot (offset -47 LSB with the 0.13 V level clipped, level error 64.8 LSB). The ratio of I_f to its PMOS master held within 1 % over the corners. The master's current did not, because the NMOS that feeds it had its drain at the PMOS diode's gate, 0.67, 0.51 and 0.84 V at typical, slow_cold and fast_hot, while the NMOS diode that it copies sits at 0.41, 0.46 and 0.36 V. At L = 1 um the master then carried 1.09, 1.02 and 1.14 times the diode current, and I_f moved with it by about 8 uA either way. A DC sweep of ``half`` to the comparator's balance at code 0 (scratch) gave offsets of +8, +161 and -105 LSB, close to ``convert``.
+
+   The master's NMOS now has a cascode whose gate sits one diode above the A OTA's bias diode, so its drain stays near the diode's Vgs, and the master carries 0.97 times the diode current at every corner. The cascode's bias branch and the master feed each other and also rest at zero current, so a weak PMOS pull-up holds the cascode gate off zero. The same sweep first showed I_s moving by 2 % against the diode, because its fingers (6.6 um) were wider than the diode's 4 um. I_s is now seven 4 um fingers, I_f nine fingers of 15.4 um, and the sweep gives +15, -2 and -8 LSB at slow_cold, typical and fast_hot. ``convert`` at fast_hot gives 41, 636, 159, 769, 329, 958, 499 and 888, an offset of -9.9 LSB, a gain error of -0.50 % and a level error of 2.20 LSB (7541e6a). The largest residues are at 0.56 and 0.63 V (-2.2 and -2.1 LSB). At typical the codes are 48, 640, 167, 776, 335, 963, 505 and 895 (offset -2.8 LSB, gain error -0.72 %, level error 1.06 LSB, 0.834 mA). At slow_cold they are 72, 663, 185, 799, 355, 983, 528 and 919 (offset +21.4 LSB, gain error -1.15 %, level error 5.09 LSB). There the residues bow, -5.1 LSB at 0.2 V, -3.8 at 0.3 V and +3.5 at 0.63 V, and OUT and DUMP differ by up to 295 uV at the strobes against 131 uV at typical, so the slow_cold level error now follows the auto-zero residue rather than the offset.
 
 Convergence after reset
    With one conversion between reset and the first level, ``convert`` at typical gave a level error of 11.7 LSB, and with four it gives 4.5 LSB, with the levels that come first after reset furthest off. One 83 ns auto-zero phase leaves the store part of the way to its end value, and the store reached by the operating point in reset differs from the one that the short phases reach by about 100 mV. Making the auxiliary input four times stronger (a gain ratio of 4) did not help with one warm-up conversion (45 LSB). A scratch run of ``convert`` at typical with the levels in reverse order (0.67 V first) gave 977, 912, 793, 656, 519, 348, 176 and 59, a level error of 3 LSB, where the same levels in rising order gave 4.5 LSB. The 0.3 V level came out at 348 late in the run and at 344 early in it, so the error followed the number of conversions since reset, not the level. The longer auto-zero phase, the reset at code 0 and the faster auxiliary loop removed that dependence (see Conversion timing and the entries above).
+
+Operating point at slow_cold
+   ``convert`` stopped at slow_cold before its first time step on "Transient op failed, timestep too small", with every node at NaN. At the operating point the logic holds ``track`` and both auto-zero switches low, so ``hold``, ``half`` and the two auto-zero stores sit on capacitors with no DC path. The converter without the logic failed in the same way with ``track`` low and converged with ``track`` high or with ``half`` driven (scratch). Starting ``hold`` and ``half`` alone at 0.67 and 0.335 V still failed, and starting the two stores at ``vt`` (two thirds of ``avdd``) as well converged in 5 s. ``convert`` now starts those four nodes with ``.ic``, and runs at slow_cold.
+
+Time reversal at fast_hot
+   At fast_hot ``convert`` prints "time reversal in Icarus Shim VPI" six times, which fails the run although every code is read. Each one falls 0.55 to 0.72 ns after R2 (0.7507, 2.7507, 6.7507, 8.7505, 16.7506 and 18.7507 us), where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejects a time step there after the logic has advanced by 17 to 25 ps. The node that forces the rejection was not found.
 
 Comparator
 ----------

@@ -19,15 +19,15 @@ Each figure names the bench, the corner and the commit of the run that made it. 
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| Level error of eight DC levels, typical | 2 LSB | 4.52 LSB | `convert`, typical, 29ddc35 | not met |
-| Level error at every corner | 2 LSB | fast_hot 48.4 LSB (offset -48 LSB clips the 0.13 V level, gain error -5.9 %), slow_cold no figure | `convert`, fast_hot and slow_cold, 29ddc35 | not met |
-| Supply current | 0.85 mA | 0.832 mA | `convert`, typical, 29ddc35 | met |
-| Offset, gain error (not bound) | | +5.6 LSB, +0.48 % | `convert`, typical, 29ddc35 | reported |
-| Least q to done margin | | 0.80 ns | `convert`, typical, 29ddc35 | reported |
+| Level error of eight DC levels, typical | 2 LSB | 1.06 LSB | `convert`, typical, 7541e6a | met |
+| Level error at every corner | 2 LSB | 1.06, 5.09, 2.20 LSB (fast_hot run fails on time reversal in the logic's co-simulation) | `convert`, typical, slow_cold, fast_hot, 7541e6a | not met |
+| Supply current | 0.85 mA | 0.834 mA, with the logic's 20 uA estimate | `convert`, typical, 7541e6a | met |
+| Offset, gain error (not bound) | | -2.8 LSB and -0.72 %, +21.4 LSB and -1.15 %, -9.9 LSB and -0.50 % | `convert`, typical, slow_cold, fast_hot, 7541e6a | reported |
+| Least q to done margin | | 0.80 ns, 1.16 ns | `convert`, typical, slow_cold, 7541e6a | reported |
 | DNL, 8 samples, slow_cold | 0.9 LSB | 0.21 to 0.40 LSB in 4 samples, no figure in 4 | `linearity`, slow_cold, 519ae1e | not met |
 | INL, 8 samples, slow_cold | 1.5 LSB | 0.21 to 0.45 LSB in 4 samples, no figure in 4 | `linearity`, slow_cold, 519ae1e | not met |
 | DNL and INL, 8 samples, typical (no row) | | 0.26 to 0.71 LSB, 0.43 to 0.89 LSB | `linearity`, typical, aca0d8f | reported |
-| Summing-node phase margin | 55 deg | 61.2, 57.1, 58.1 deg | `loop_summing`, typical, slow_cold, fast_hot, 519ae1e | met |
+| Summing-node phase margin | 55 deg | 57.1, 55.7, 55.6 deg | `loop_summing`, typical, slow_cold, fast_hot, 7541e6a | met |
 | V-I phase margin | 55 deg | 67.2, 71.7, 63.5 deg | `loop_vi`, typical, slow_cold, fast_hot, 519ae1e | met |
 | Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference`, typical, slow_cold, fast_hot, 519ae1e | met |
 | Start-up after a 10 us ramp | 5 us | 0 us at every corner | `startup`, 519ae1e | met |
