@@ -12,6 +12,18 @@ vladder ladder 0 0.74
 xpladder ladder 0 top top sg13_lv_pmos w=4u l=0.13u ng=1
 cladder top 0 20p
 
+* Measure R_ref's own corner on a copy of its eight units
+* Every design current is vref/2 across R_ref, so it moves with the sheet resistance.
+vcheck check 0 0.6
+xrcheck1 check check1 0 rppd w=2u l=19.1u b=0
+xrcheck2 check1 check2 0 rppd w=2u l=19.1u b=0
+xrcheck3 check2 check3 0 rppd w=2u l=19.1u b=0
+xrcheck4 check3 check4 0 rppd w=2u l=19.1u b=0
+xrcheck5 check4 check5 0 rppd w=2u l=19.1u b=0
+xrcheck6 check5 check6 0 rppd w=2u l=19.1u b=0
+xrcheck7 check6 check7 0 rppd w=2u l=19.1u b=0
+xrcheck8 check7 0 0 rppd w=2u l=19.1u b=0
+
 * Load the bias outputs with NMOS diodes through sensing sources
 vsensevi ibias_vi loadvi 0
 vsensesum ibias_sum loadsum 0
@@ -20,7 +32,7 @@ xnvi loadvi loadvi 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xnsum loadsum loadsum 0 0 sg13_lv_nmos w=8u l=1u ng=2
 xncmp loadcmp loadcmp 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
-.save i(vladder) i(vsensevi) i(vsensesum) i(vsensecmp) v(xref.start) v(xref.core_n)
+.save i(vladder) i(vsensevi) i(vsensesum) i(vsensecmp) i(vcheck) v(xref.start) v(xref.core_n)
 
 .control
 echo "ramping the supply over 10 us"
@@ -28,8 +40,16 @@ tran 5n 40u 0 20n
 
 * Find the last time each current sits outside 1% of its final value
 * Each final value must lie within 10% of its design value (120 uA into the
-* ladder, 10, 20 and 10 uA of bias), so a dead or wrong core gives no figure.
+* ladder, 10, 20 and 10 uA of bias at the typical R_ref of 20 kohm, scaled by the
+* measured R_ref), so a dead or wrong core gives no figure.
+let current_scale = -i(vcheck)[length(time) - 1] / 30e-6
+echo "design currents scaled by $&current_scale"
+if current_scale < 0.7 or current_scale > 1.3
+  echo "startup: the R_ref copy reads outside 30% of typical"
+  let current_scale = 0
+end
 compose designs values 120e-6 10e-6 20e-6 10e-6
+let designs = designs * current_scale
 let latest = 0
 let wrong = 0
 let index = 0
