@@ -133,6 +133,15 @@ Convergence after reset
 Operating point at slow_cold
    ``convert`` stopped at slow_cold before its first time step on "Transient op failed, timestep too small", with every node at NaN. At the operating point the logic holds ``track`` and both auto-zero switches low, so ``hold``, ``half`` and the two auto-zero stores sit on capacitors with no DC path. The converter without the logic failed in the same way with ``track`` low and converged with ``track`` high or with ``half`` driven (scratch). Starting ``hold`` and ``half`` alone at 0.67 and 0.335 V still failed, and starting the two stores at ``vt`` (two thirds of ``avdd``) as well converged in 5 s. ``convert`` now starts those four nodes with ``.ic``, and runs at slow_cold.
 
+Held voltage with the bootstrapped switch
+   With the bootstrapped input switch and no sharing dummy, and the first bias master, ``convert`` at typical gave 2.07 LSB, the 0.63 V level 2 LSB below the line, where the first track-and-hold gave 1.26 LSB (commit 4d90c86 against the same with the first track-and-hold). Twice the held voltage at F2 was within 0.03 mV of a straight line over the eight levels with the new block (-1.74 mV at 0.13 V to -7.88 mV at 0.67 V, a gain error of -1.1 %) and bowed by 0.44 mV with the first one (scratch ``convert`` with ``half`` saved), so the held voltage was not the cause, and the static ladder transfer was within 0.14 LSB of the line there (``linearity``, typical, no mismatch). Ending the sharing before R2 did not change the codes. With the cascoded bias master the same block gives 1.06 LSB. The dynamic error that made the difference was not traced.
+
+OTA bias current
+   The logic's 20 uA put the supply at 0.8502 mA at typical. The OUT and DUMP OTAs' three bias branches carry no signal and were halved at the same current density, which saves 15 uA and moved neither a code nor a phase margin by more than 0.3 degrees (``convert`` and ``loop_summing``). Halving the A OTA's 1 uA branches left no A loop at slow_cold, so that OTA keeps them.
+
+V-I loop against the real ``node_a``
+   ``loop_vi`` with the summing node's own A loop holding ``node_a`` gave 79.6 and 76.2 degrees at typical and fast_hot, but its operating point did not converge at slow_cold with the cascoded bias master, even with node guesses. The bench holds ``node_a`` with a source at ``avdd`` - 0.2 V again.
+
 Time reversal at fast_hot
    At fast_hot ``convert`` prints "time reversal in Icarus Shim VPI" six times, which fails the run although every code is read. Each one falls 0.55 to 0.72 ns after R2 (0.7507, 2.7507, 6.7507, 8.7505, 16.7506 and 18.7507 us), where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejects a time step there after the logic has advanced by 17 to 25 ps. The node that forces the rejection was not found.
 
@@ -205,8 +214,8 @@ Static current
 Acquisition measure
    Measuring the tracking error at the instant the bottom plate opens caught that switch's own kick of several mV. ``hold`` measures 1 ns before it.
 
-Bias-line filters
-   Every mirrored current reaches ``cmp``, so noise on the reference's ``gate`` line is a common fluctuation of ``I_ref``, ``I_f``, ``I_s``, ``I_k`` and the comparator's bias, and the core's noise reached the comparator input through the op-amp's bias currents: ``xpcore1``, ``xpcore2`` and ``xncore1`` gave 41 % of the noise power at typical (scratch ``.noise`` with per-device output). The output mirrors now take ``gate`` through 1 Mohm of rppd and 20 pF of MIM to ``avdd`` (a corner near 8 kHz), and the output cascodes their own filtered copy of ``pcas`` (1 Mohm, 5 pF). A PMOS capacitor would leak 10.6 nA per 1000 um2 at fast_hot. Each filter is bypassed by a transmission gate that a slow timer (0.5 pF charged by about 15 nA from the core, held empty while ``start`` is high) keeps closed until about 15 us after the core has started. The reference op-amp's first stage was halved (tail 4 uA), because its noise is now filtered. ``comparator_noise`` fell from 1.60, 1.47 and 1.79 LSB to 0.945, 0.907 and 1.073 LSB at typical, slow_cold and fast_hot (noise branch 18892a4), and the core now gives 0.015 LSB.
+Bias-line filters, taken out again
+   Every mirrored current reaches ``cmp``, so noise on the reference's ``gate`` line is a common fluctuation of ``I_ref``, ``I_f``, ``I_s``, ``I_k`` and the comparator's bias, and the core's noise reached the comparator input through the op-amp's bias currents: ``xpcore1``, ``xpcore2`` and ``xncore1`` gave 41 % of the noise power at typical (scratch ``.noise`` with per-device output). Filters were tried on the output mirrors (``gate`` through 1 Mohm of rppd and 20 pF of MIM to ``avdd``, a corner near 8 kHz, and a filtered copy of ``pcas`` for the output cascodes), each bypassed by a transmission gate that a slow timer keeps closed until about 15 us after the core has started, with the reference op-amp's first stage halved. A PMOS capacitor would leak 10.6 nA per 1000 um2 at fast_hot, so the filters were MIM. ``comparator_noise`` fell from 1.60, 1.47 and 1.79 LSB to 0.945, 0.907 and 1.073 LSB at typical, slow_cold and fast_hot (commit 18892a4). In ``convert``, though, the operating point then failed and fell back to a transient one, which left the filtered lines far from their values, and 0.13 V converted to 512 (``convert``, typical, 4d90c86). The filters and the V-I op-amp changes below were taken out until the converter's start state holds them.
 
 PMOS-only bypass
    ``gate`` starts near ``vss`` during the supply ramp, so a PMOS bypass could not pull the filtered node down, which lagged by 0.4 V, and ``startup`` gave 27.6 us. A transmission gate serves. With 2 um and 1 um devices it was nearly off at slow_cold, where ``gate`` sits at mid-supply, and gave about 10 us; 8 um PMOS and 4 um NMOS give 0.37 us.
@@ -215,10 +224,10 @@ Cascode bias noise
    Once ``gate`` was filtered, noise on ``pcas`` no longer cancelled between the reference branch and the outputs, so the output cascodes got their own filtered copy.
 
 V-I op-amp noise
-   The V-I op-amp's input noise goes straight into ``I_in``. Its sinks are now 4 um by 4 um on their own 5 uA bias diode, and the pair 4 um by 0.5 um, twice the W/L at the same 2 um2 of gate. Lifting the fold nodes for longer sinks put them at 0.41 V at fast_hot and took the pair out of saturation (``vi_dc`` INL 0.51 LSB). A wider pair spoiled the held voltage at fast_hot through its kickback onto ``half`` (held INL 0.61 LSB at 16 um by 1 um, 0.25 at 8 um by 1 um, 0.048 at 4 um by 0.5 um). A doubled tail bowed the V-I transfer by 0.17 to 0.20 LSB at typical, which was not traced. The V-I op-amp still gives 0.52 LSB against its 0.07 LSB share, which would take several times its current.
+   The V-I op-amp's input noise goes straight into ``I_in``. With the filters its sinks were made 4 um by 4 um on their own 5 uA bias diode, and the pair 4 um by 0.5 um, twice the W/L at the same 2 um2 of gate, and were taken out with them. Lifting the fold nodes for longer sinks put them at 0.41 V at fast_hot and took the pair out of saturation (``vi_dc`` INL 0.51 LSB). A wider pair spoiled the held voltage at fast_hot through its kickback onto ``half`` (held INL 0.61 LSB at 16 um by 1 um, 0.25 at 8 um by 1 um, 0.048 at 4 um by 0.5 um). A doubled tail bowed the V-I transfer by 0.17 to 0.20 LSB at typical, which was not traced. The V-I op-amp still gives 0.52 LSB against its 0.07 LSB share, which would take several times its current.
 
 What the noise is now
-   The largest sources left are the summing node's bias master (``xbias_pd`` 0.43 LSB and ``xbias_pn`` 0.39 LSB at typical, mid-scale), which feeds ``I_f`` and ``I_k`` unfiltered, the V-I op-amp's pair and loads (0.18 to 0.21 LSB each), and at 0101010101 the OUT and DUMP auto-zero input switches (0.24 LSB each). ``comparator_noise`` prints the five largest at every corner.
+   With the filters in, the largest sources left were the summing node's bias master (``xbias_pd`` 0.43 LSB and ``xbias_pn`` 0.39 LSB at typical, mid-scale), which feeds ``I_f`` and ``I_k`` unfiltered, the V-I op-amp's pair and loads (0.18 to 0.21 LSB each), and at 0101010101 the OUT and DUMP auto-zero input switches (0.24 LSB each).
 
 Start-up design values
    ``startup`` judged ``I_ref`` against a fixed 120 uA, which is 10.7 % off at slow_cold because the resistor corner moves it (``R_in`` tracks it). The design values are now scaled by a copy of the eight ``R_ref`` units in the bench.
@@ -235,7 +244,7 @@ Cascode headroom
 Supply current
 --------------
 
-``d_cosim`` draws nothing from ``dvdd``, so ``convert`` adds 20 uA for the SAR logic to the measured supply current. That is the plan's budget for the logic and stays an estimate until the flow's power report at 6 MHz replaces it. A hand estimate from the kit's typical library gives about 10 uA (45 flip-flops from a Yosys synthesis of the logic at about 26 fJ of clock-pin energy a cycle each, with the clock tree and outputs). The analog blocks draw, in an operating point in reset at typical (scratch): reference 247 uA (120 uA of it into the ladder and 40 uA of bias to the other blocks), summing node 491 uA, V-I converter 53 uA, comparator 35 uA, and the track-and-hold nearly nothing. A 900 kohm ``vt`` divider (1.3 uA instead of 4 uA) was tried and dropped, because ``vt`` is kicked by the OTA inputs at each full-scale code step and must recover before the auto-zero phase ends.
+``d_cosim`` draws nothing from ``dvdd``, so ``convert`` adds 20 uA for the SAR logic to the measured supply current. That is the plan's budget for the logic and stays an estimate until the flow's power report at 6 MHz replaces it. A hand estimate from the kit's typical library gives about 10 uA (45 flip-flops from a Yosys synthesis of the logic at about 26 fJ of clock-pin energy a cycle each, with the clock tree and outputs). The analog blocks draw, in an operating point in reset at typical (scratch): reference 247 uA (120 uA of it into the ladder and 40 uA of bias to the other blocks), summing node 491 uA, V-I converter 53 uA, comparator 35 uA, and the track-and-hold nearly nothing. With the OTA bias branches halved (see OTA bias current) ``convert`` gives 0.814 mA at typical, the logic estimate included (commit a1e2077). A 900 kohm ``vt`` divider (1.3 uA instead of 4 uA) was tried and dropped, because ``vt`` is kicked by the OTA inputs at each full-scale code step and must recover before the auto-zero phase ends.
 
 Linearity sweep
 ---------------

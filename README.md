@@ -17,28 +17,42 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 Each figure names the bench, the corner and the commit of the run that made it. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure (typical, slow_cold, fast_hot) | Run | Status |
 |---|---|---|---|---|
-| Level error of eight DC levels, typical | 2 LSB | 1.06 LSB | `convert`, typical, 7541e6a | met |
-| Level error at every corner | 2 LSB | 1.06, 5.09, 2.20 LSB (fast_hot run fails on time reversal in the logic's co-simulation) | `convert`, typical, slow_cold, fast_hot, 7541e6a | not met |
-| Supply current | 0.85 mA | 0.834 mA, with the logic's 20 uA estimate | `convert`, typical, 7541e6a | met |
-| Offset, gain error (not bound) | | -2.8 LSB and -0.72 %, +21.4 LSB and -1.15 %, -9.9 LSB and -0.50 % | `convert`, typical, slow_cold, fast_hot, 7541e6a | reported |
-| Least q to done margin | | 0.80 ns, 1.16 ns | `convert`, typical, slow_cold, 7541e6a | reported |
-| DNL, 8 samples, slow_cold | 0.9 LSB | 0.21 to 0.40 LSB in 4 samples, no figure in 4 | `linearity`, slow_cold, 519ae1e | not met |
-| INL, 8 samples, slow_cold | 1.5 LSB | 0.21 to 0.45 LSB in 4 samples, no figure in 4 | `linearity`, slow_cold, 519ae1e | not met |
-| DNL and INL, 8 samples, typical (no row) | | 0.26 to 0.71 LSB, 0.43 to 0.89 LSB | `linearity`, typical, aca0d8f | reported |
-| Summing-node phase margin | 55 deg | 57.1, 55.7, 55.6 deg | `loop_summing`, typical, slow_cold, fast_hot, 7541e6a | met |
-| V-I phase margin | 55 deg | 67.2, 71.7, 63.5 deg | `loop_vi`, typical, slow_cold, fast_hot, 519ae1e | met |
-| Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference`, typical, slow_cold, fast_hot, 519ae1e | met |
-| Start-up after a 10 us ramp | 5 us | 0 us at every corner | `startup`, 519ae1e | met |
-| Comparator noise, estimate from .noise | 0.25 LSB | 1.85, 1.52, 2.02 LSB | `comparator_noise`, typical, slow_cold, fast_hot, 519ae1e | not met |
+| Level error of eight DC levels, typical | 2 LSB | 1.056 LSB | `convert`, a1e2077 | met |
+| Level error at every corner | 2 LSB | 1.056, 5.09 LSB, no figure (d_cosim reports a time reversal) | `convert`, a1e2077 | not met |
+| Supply current, typical | 0.85 mA | 0.814 mA, with 20 uA estimated for the logic | `convert`, a1e2077 | met |
+| Offset, gain error (not bound) | | -2.8 LSB and -0.72 %, +21.4 LSB and -1.15 % | `convert`, a1e2077 | reported |
+| Least q to done margin | | 0.80, 1.16, 0.67 ns | `convert`, a1e2077 | reported |
+| DNL, 8 samples, slow_cold and fast_hot | 0.9 LSB | no figure at slow_cold (operating point), 1.61 to 2.29 LSB at fast_hot | `linearity`, a1e2077 | not met |
+| INL, 8 samples, slow_cold and fast_hot | 1.5 LSB | no figure at slow_cold (operating point), 1.17 to 1.77 LSB at fast_hot | `linearity`, a1e2077 | not met |
+| Summing-node phase margin | 55 deg | 57.2, 55.9, 55.4 deg | `loop_summing`, a1e2077 | met |
+| V-I phase margin | 55 deg | 63.2, 71.7, 55.9 deg | `loop_vi`, a1e2077 | met |
+| Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference`, a1e2077 | met |
+| Start-up after a 10 us ramp | 5 us | 0, 0, 0 us | `startup`, a1e2077 | met |
+| Comparator noise, estimate from .noise | 0.25 LSB | 1.82 LSB, no figure (operating point), 1.95 LSB | `comparator_noise`, a1e2077 | not met |
 | SNDR on the model | 54 dB | no model yet | | not built |
 | Model INL against the transistors | 0.3 LSB | no model yet | | not built |
 | Logic bench, flow slack and routing | 0 | not built | | not built |
 
-A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends.
+The project's own rows keep the cases of the design review on their block benches:
 
-Offset and gain error are untrimmed and reported, not bound. Every figure is from the schematic with estimated wire loads; no block is drawn yet. The converter does not yet meet its level error at typical, and the rows that are not met are listed, each with its reason, in `signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes.
+| Row | Limit | Figure (typical, slow_cold, fast_hot) | Run | Status |
+|---|---|---|---|---|
+| OUT store after one auto-zero phase | 240 uV | 45.4, 12.2, 10.5 uV | `autozero`, a1e2077 | met |
+| DUMP store after one auto-zero phase | 240 uV | 254.4, 232.4, 374.5 uV | `autozero`, a1e2077 | not met |
+| OUT minus DUMP at the strobes | 30 uV | 137, 1121 uV, no figure | `convert`, a1e2077 | not met |
+| MSB decisions after the forced-code overload | 0 wrong | 0, 0, 0 | `comparator_overload`, a1e2077 | met |
+| `cmp` below `vt` while clamped | 0.1 V | 0.218, 0.116, 0.318 V | `comparator_overload`, a1e2077 | met |
+| Decisions at 0.5 LSB and beyond | 0 wrong | 0, 0, 0 | `comparator_decide`, a1e2077 | met |
+| Worst acquisition, 0.7 V after 0.1 V | 0.25 LSB | 0.004, 0.005, 0.005 LSB | `hold`, a1e2077 | met |
+| Held error from a line | 0.5 LSB | 0.033, 0.068, 0.070 LSB | `hold`, a1e2077 | met |
+| Droop over a conversion at 0.1 V and 0.7 V | 0.25 LSB | 0.006 and 0.002, 0.010 and 0.008, 0.092 and 0.040 LSB | `hold`, a1e2077 | met |
+| Logic in d_cosim with the comparator, typical | 0 codes off | 0 | `sar_cosim`, a1e2077 | met |
+
+A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner.
+
+Offset and gain error are untrimmed and reported, not bound. Every figure is from the schematic with estimated wire loads, and no block is drawn yet. The supply figure adds 20 uA for the SAR logic, the plan's budget, because the logic runs in `d_cosim` and draws nothing from `dvdd`; the flow's power report will replace that estimate. The rows that are not met are listed, each with its reason, in `signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes.
 
 ## Getting started
 
