@@ -143,7 +143,7 @@ V-I loop against the real ``node_a``
    ``loop_vi`` with the summing node's own A loop holding ``node_a`` gave 79.6 and 76.2 degrees at typical and fast_hot, but its operating point did not converge at slow_cold with the cascoded bias master, even with node guesses. The bench holds ``node_a`` with a source at ``avdd`` - 0.2 V again.
 
 Time reversal at fast_hot
-   At fast_hot ``convert`` prints "time reversal in Icarus Shim VPI" six times, which fails the run although every code is read. Each one falls 0.55 to 0.72 ns after R2 (0.7507, 2.7507, 6.7507, 8.7505, 16.7506 and 18.7507 us), where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejects a time step there after the logic has advanced by 17 to 25 ps. The node that forces the rejection was not found.
+   At fast_hot ``convert`` printed "time reversal in Icarus Shim VPI" six times, which voided the run although every code was read. Each one fell 0.55 to 0.72 ns after R2, where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejected a time step there after Icarus had advanced by 17 to 25 ps, and Icarus cannot step back. The logic has no delays, so it now runs in ``d_cosim`` as a Verilator model, which is evaluated on each input change and holds no time of its own. ``sar_cosim`` gives the same codes at typical, and ``convert`` at fast_hot runs with no error and gives the codes of the Icarus run (41, 636, 159, 769, 329, 958, 499 and 888, level error 2.20 LSB). Icarus still compiles the logic in ``make``.
 
 Comparator
 ----------

@@ -56,7 +56,7 @@ Offset and gain error are untrimmed and reported, not bound. Every figure is fro
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog, `tclsh` with `tcltest`, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator and a C++ compiler (the converter's benches run the SAR logic in `d_cosim` as a Verilator model), Icarus Verilog, `tclsh` with `tcltest`, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off.
 
 Run a conversion of eight DC levels at the typical corner (this also builds the logic):
 
