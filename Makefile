@@ -2,13 +2,23 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/katladdersar.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: build/sar.vvp
+all: build/sar.vvp build/gds/ladder.gds
 
 # Compile the SAR logic for d_cosim
 build/sar.vvp: rtl/sar.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/sar.sv
+
+# Draw the ladder from its schematic
+build/gds/ladder.gds: layout/ladder.py ip/ladder.sp
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/ladder.py -rd schematic=ip/ladder.sp -rd output=$@
+
+# Picture of the ladder, committed as doc/ladder_layout.png
+ladder_image: build/gds/ladder.gds
+	$(KLAYOUT) -r layout/ladder.py -rd output=build/gds/ladder.gds -rd image=doc/ladder_layout.png
 
 # Run the measure tests
 test:
@@ -25,4 +35,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all test convert signoff clean
+.PHONY: all ladder_image test convert signoff clean
