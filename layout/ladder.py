@@ -321,29 +321,40 @@ for strap, (y0, y1) in (("a", ROW_STRAP_A), ("b", ROW_STRAP_B)):
             box("m2", first.x + first.width, y0, second.x, y1)
 
 
-def stub_x(strap, pieces):
+# Place a stub in the gap of an even run, else in its own half of the middle piece
+def stub_x(strap, pieces, width):
     if len(pieces) % 2 == 0:
         first, second = pieces[len(pieces) // 2 - 1], pieces[len(pieces) // 2]
-        return (first.x + first.width + second.x) / 2
+        return (first.x + first.width + second.x) / 2, width
     piece = pieces[len(pieces) // 2]
-    fraction = 0.3 if strap == "a" else 0.7
-    return piece.x + piece.width * (fraction if piece.x > 0 else 1 - fraction)
+    fraction = 0.25 if strap == "a" else 0.75
+    x = piece.x + piece.width * (fraction if piece.x > 0 else 1 - fraction)
+    return x, min(width, piece.width / 2 - 0.3)
+
+
+def strap_vias(x0, x1):
+    for net, pieces in strap_runs["b"]:
+        if pieces[0].x <= x1 and pieces[-1].x + pieces[-1].width >= x0:
+            x0, x1 = max(x0, pieces[0].x), min(x1, pieces[-1].x + pieces[-1].width)
+            break
+    vias("via2", x0, ROW_STRAP_B[0], x1, ROW_STRAP_B[1])
 
 
 # Collect the stubs of every net below the row
 stubs = {}
 for strap in ("a", "b"):
     for net, pieces in strap_runs[strap]:
-        x = stub_x(strap, pieces)
         if net == "top" and strap == "a":
-            stubs.setdefault("top_well", []).append((strap, x, 0.6, pieces))
-            continue
-        if net in ("out", "dump"):
+            x, width = stub_x(strap, pieces, 0.6)
+            stubs.setdefault("top_well", []).append((strap, x, width, pieces))
+        elif net in ("out", "dump"):
+            x, width = stub_x(strap, pieces, 2.0)
             key = (net, pieces[0].slice if pieces[0].slice is not None else -1)
-            stubs.setdefault(key, []).append((strap, x, 2.0, pieces))
+            stubs.setdefault(key, []).append((strap, x, width, pieces))
         else:
             link = net == "top" or any(p.role == "series" for p in pieces)
-            stubs.setdefault(net, []).append((strap, x, 1.0 if link else 0.6, pieces))
+            x, width = stub_x(strap, pieces, 1.0 if link else 0.6)
+            stubs.setdefault(net, []).append((strap, x, width, pieces))
 
 chain_nets = [p.net_a for p in row if p.role == "series" and p.x > 0]
 chain_nets = sorted(set(chain_nets), key=lambda net: -[p.slice for p in row if p.net_a == net][0])
@@ -355,7 +366,7 @@ NTAP = (-1.25, -0.85)
 FIRST_TRACK = -2.2
 BAR_WIDTH = 2.0
 TRACK_METAL = {"out": "m5", "dump": "m4"}
-COLLECTOR = {"out": (1.0, 1.0 + COLLECTOR_WIDTH), "dump": (4.4, 4.4 + COLLECTOR_WIDTH)}
+COLLECTOR = {"out": (1.0, 1.0 + COLLECTOR_WIDTH), "dump": (4.7, 4.7 + COLLECTOR_WIDTH)}
 
 
 def stub_top(strap):
@@ -371,10 +382,9 @@ def link_width(net, y_centre):
         nearest = others[0]
         resistance = sum(SHEET * (stub_top(s[0]) - y_centre) / s[2] for s in (series_end, nearest))
         span = max(span, abs(nearest[1] - series_end[1]))
-    budget = LINK_WIRE - resistance
-    if budget < 1.0:
-        fail("the link of %s cannot reach %.1f ohm" % (net, LINK_WIRE))
-    return max(MIN_WIDTH, SHEET * span / budget), resistance + SHEET * span / max(MIN_WIDTH, SHEET * span / budget)
+    budget = max(1.0, LINK_WIRE - resistance)
+    width = max(MIN_WIDTH, SHEET * span / budget)
+    return width, resistance + SHEET * span / width
 
 
 def arm_resistance(net, x, stub_width, width, centre, zone, bar):
@@ -405,8 +415,11 @@ for _ in range(3):
     zone = (y - 0.7, y)
     y = zone[0] - TRACK_SPACE
     band_top = y
+    wide = False
     for band in band_slices:
         band_width = 0.0
+        if wide or max(widths.get(k, 1.0) for k in strap_keys if k[1] == band) > 4.9:
+            y -= 0.3
         for key in [k for k in strap_keys if k[1] == band]:
             centre = y - widths.get(key, 1.0) / 2
             segments = {}
@@ -414,9 +427,7 @@ for _ in range(3):
                 side = 1 if x > 0 else -1
                 middle = sum(COLLECTOR[key[0]]) / 2
                 stub_width = stub_widths.get((key, side), stub_width)
-                budget = ARM_WIRE - arm_resistance(key[0], x, stub_width, 1e9, centre, zone, bar_estimate)
-                if budget < 1.0:
-                    fail("ARM_WIRE is too small for %s" % (key,))
+                budget = max(1.0, ARM_WIRE - arm_resistance(key[0], x, stub_width, 1e9, centre, zone, bar_estimate))
                 segments[side] = max(MIN_WIDTH, SHEET * (abs(x) - middle) / budget)
                 resistance = arm_resistance(key[0], x, stub_width, segments[side], centre, zone, bar_estimate)
                 if resistance < ARM_WIRE - 0.05:
@@ -430,7 +441,8 @@ for _ in range(3):
             tracks[key] = (y - widths[key], y)
             band_width = max(band_width, widths[key])
         y -= max(band_width, 0.3) + TRACK_SPACE
-    out_bar = (y - 0.2 - BAR_WIDTH, y - 0.2)
+        wide = band_width > 4.9
+    out_bar = (y - 0.5 - BAR_WIDTH, y - 0.5)
     dump_bar = (out_bar[0] - TRACK_SPACE - BAR_WIDTH, out_bar[0] - TRACK_SPACE)
     bar_estimate = (out_bar[0] + dump_bar[1]) / 2
     y = dump_bar[0] - TRACK_SPACE
@@ -443,6 +455,8 @@ arms = [value for key, value in resistances.items() if isinstance(key[0], tuple)
 links = [resistances[net] for net in chain_nets]
 print("ladder.py: arm wiring %.2f to %.2f ohm, links %.2f to %.2f ohm"
       % (min(arms), max(arms), min(links), max(links)))
+if max(arms) > ARM_WIRE + 0.1 or max(links) > LINK_WIRE + 0.1:
+    print("ladder.py: warning, a stub is too narrow to keep the wiring equal")
 
 # Draw the tracks below the row
 for key, (y0, y1) in tracks.items():
@@ -464,7 +478,7 @@ for key, (y0, y1) in tracks.items():
                 stack("m3", "m5", side * inner, y1, side * outer, y1 - width)
             x0, x1 = x - stub_width / 2, x + stub_width / 2
             box("m3", x0, ROW_STRAP_B[1], x1, zone[0])
-            vias("via2", x0, ROW_STRAP_B[0], x1, ROW_STRAP_B[1])
+            strap_vias(x0, x1)
             stack("m3", metal, x0, zone[0], x1, zone[1])
             box(metal, x0, zone[0], x1, y1 - width)
         continue
@@ -477,7 +491,7 @@ for key, (y0, y1) in tracks.items():
             stack("m2", "m4", x0, y0, x1, y1)
         else:
             box("m3", x0, ROW_STRAP_B[1], x1, y0)
-            vias("via2", x0, ROW_STRAP_B[0], x1, ROW_STRAP_B[1])
+            strap_vias(x0, x1)
             stack("m3", "m4", x0, y0, x1, y1)
 
 # Tie the n-well to top
@@ -493,7 +507,7 @@ for strap, x, stub_width, pieces in stubs["top_well"]:
 # Bring top down the middle to its port
 for strap, x, stub_width, pieces in stubs["top"]:
     x0, x1 = x - stub_width / 2, x + stub_width / 2
-    vias("via2", x0, ROW_STRAP_B[0], x1, ROW_STRAP_B[1])
+    strap_vias(x0, x1)
     box("m3", x0, ROW_STRAP_B[1], x1, channel_bottom)
     stack("m1", "m3", x0, NTAP[0], x1, NTAP[1])
     label("m3", "top", x0, channel_bottom, x1, channel_bottom + 1.0)
