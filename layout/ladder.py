@@ -255,8 +255,9 @@ def vias(name, x0, y0, x1, y1, enclosure=0.05, size=0.19, space=0.29):
 
 def stack(lower, upper, x0, y0, x1, y1):
     levels = METAL_ORDER[METAL_ORDER.index(lower):METAL_ORDER.index(upper) + 1]
+    grow = max(0.0, (0.15 / abs(x1 - x0) - abs(y1 - y0)) / 2)
     for metal in levels:
-        box(metal, x0, y0, x1, y1)
+        box(metal, x0, min(y0, y1) - grow, x1, max(y0, y1) + grow)
     for pair in zip(levels, levels[1:]):
         vias(VIA_BETWEEN[pair], x0, y0, x1, y1)
 
@@ -321,15 +322,23 @@ for strap, (y0, y1) in (("a", ROW_STRAP_A), ("b", ROW_STRAP_B)):
             box("m2", first.x + first.width, y0, second.x, y1)
 
 
-# Place a stub in the gap of an even run, else in its own half of the middle piece
+# Place a stub in the gap of an even run, else in the middle piece clear of its A stub
 def stub_x(strap, pieces, width):
     if len(pieces) % 2 == 0:
         first, second = pieces[len(pieces) // 2 - 1], pieces[len(pieces) // 2]
         return (first.x + first.width + second.x) / 2, width
     piece = pieces[len(pieces) // 2]
-    fraction = 0.25 if strap == "a" else 0.75
-    x = piece.x + piece.width * (fraction if piece.x > 0 else 1 - fraction)
-    return x, min(width, piece.width / 2 - 0.3)
+    if strap == "a":
+        x = piece.x + piece.width * (0.25 if piece.x > 0 else 0.75)
+        return x, min(width, piece.width / 2 - 0.3)
+    low, high = piece.x + 0.15, piece.x + piece.width - 0.15
+    for a_low, a_high in a_stubs:
+        if a_low < high and a_high > low:
+            if a_low - low > high - a_high:
+                high = a_low - 0.3
+            else:
+                low = a_high + 0.3
+    return (low + high) / 2, min(width, high - low)
 
 
 def strap_vias(x0, x1):
@@ -342,6 +351,7 @@ def strap_vias(x0, x1):
 
 # Collect the stubs of every net below the row
 stubs = {}
+a_stubs = []
 for strap in ("a", "b"):
     for net, pieces in strap_runs[strap]:
         if net == "top" and strap == "a":
@@ -355,6 +365,8 @@ for strap in ("a", "b"):
             link = net == "top" or any(p.role == "series" for p in pieces)
             x, width = stub_x(strap, pieces, 1.0 if link else 0.6)
             stubs.setdefault(net, []).append((strap, x, width, pieces))
+        if strap == "a":
+            a_stubs.append((x - width / 2, x + width / 2))
 
 chain_nets = [p.net_a for p in row if p.role == "series" and p.x > 0]
 chain_nets = sorted(set(chain_nets), key=lambda net: -[p.slice for p in row if p.net_a == net][0])
