@@ -16,7 +16,7 @@ build/gds/ladder.gds: layout/ladder.py ip/ladder.sp
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/ladder.py -rd schematic=ip/ladder.sp -rd output=$@
 
-# Picture of the ladder, committed as doc/ladder_layout.png
+# Rewrite the committed doc/ladder_layout.png from the GDS (make ladder_image)
 ladder_image: build/gds/ladder.gds
 	$(KLAYOUT) -r layout/ladder.py -rd output=build/gds/ladder.gds -rd image=doc/ladder_layout.png
 

@@ -47,6 +47,72 @@ Raised gate bias
 Segmented ladder, not taken
    Binary-weighted arms for bits 9 to 5, each hanging from ``top`` so that its gate current scales with its own current and shows up as gain, over an R-2R tail for bits 4 to 0, all built from one 5.25 um by 3.5 um finger, gave 0.11 to 0.45 LSB of DNL at slow_cold and 0.19 to 0.39 LSB at fast_hot in eight samples (``ladder_mc``, scratch branch b2a19a9), and raised the summing loops' margins to 63 degrees or more. Its MSB residue in ``summing_settle`` rose to 1.74 LSB at typical and 2.26 LSB at fast_hot, because the DUMP loop's compensation was placed for the R-2R ladder's pole. It also leaves the R-2R ladder of the specification and the layout plan around the MSB slice, so it needs a design review before it can be taken, and is not in the design.
 
+Ladder layout
+-------------
+
+The ladder is drawn by a short KLayout script, ``layout/ladder.py``, from the PDK's parameterised cells. The script reads the type, W, L and finger count of every device from the ladder's schematic, so you redraw a change of size there with ``make``, which writes ``build/gds/ladder.gds``. ``make ladder_image`` renders the picture ``doc/ladder_layout.png`` from that GDS. The signoff configuration of kind analog for the ladder alone runs DRC, LVS and extraction on it and holds the ``ladder_dnl`` row with ``ladder_alone``, and the converter's configuration simulates the extracted ladder in every bench.
+
+Floor plan
+   Every unit is split into two halves with half of its fingers each, and the halves are placed mirrored about the centre of one row. The result is two half-width ladders in parallel whose nodes are tied together, so every slice has its centroid at the centre and a gradient along the row cancels in every arm. From the centre outward each half holds, for slices 9 to 0, the series unit, the leg and the two switches, then the two termination units and two dummies. A unit of one finger cannot be split, so such units alternate between the halves. The n-well of the row is tied to ``top`` by a tap strip under the row, the unit gates go to ``vss`` and the dummy gates to ``top``. The switch drivers form a row above the centre, beyond the gate lines of the switches.
+
+Wiring
+   Each device has its two diffusion terminals strapped on Metal2 along its lower edge and its gates joined by a poly bar along its upper edge. Below the row, Metal4 tracks link the ladder nodes and tie the two halves together. Each slice has its own path to ``out`` on Metal5 and to ``dump`` on Metal4, stacked in one band for each slice with the MSB's band nearest the row. Every path from a switch to its port is widened to 10 ohm and every link between two ladder nodes to 5 ohm, so every arm grows by the same resistance and every series unit by half of it, and the R-2R ratio holds. An arm of a half ladder is about 4.3 kohm, so 10 ohm is 0.23 % of it. The MSB's paths are too short to reach 10 ohm at the least track width, so their stubs are narrowed instead. The script prints the resistances that it reached from the sheet resistance of Metal2 to Metal5 (0.103 ohm a square), without the vias. The extraction is capacitance only, so no bench checks them.
+
+   ========  =======  ==========================================
+   Port      Layer    Place
+   ========  =======  ==========================================
+   code9-0   Metal2   inputs of the driver row, top edge
+   avdd      Metal1   upper rail of the driver row
+   vss       Metal1   lower rail of the driver row
+   top       Metal3   bottom edge, centre
+   out       Metal4   upper of the two bars at the bottom, centre
+   dump      Metal4   lower of the two bars at the bottom, centre
+   ========  =======  ==========================================
+
+Results
+   The figures below are for the 48 um by 2 um unit (commit 06ec04e).
+
+   ===============================  ==============================================
+   Item                             Result
+   ===============================  ==============================================
+   Area                             507.2 um by 85.9 um, 43,563 um2
+   DRC, kit's KLayout deck          no violation
+   LVS, Magic and netgen            85 devices and 15 ports match
+   Wiring capacitance               2.99 pF in all, 0.50 pF on ``out``,
+                                    0.57 pF on ``dump``, 0.50 pF on ``top``
+   Arm and link wiring              9.92 to 10.00 ohm, 5.00 ohm
+   ===============================  ==============================================
+
+   ``ladder_alone`` sweeps all 1024 codes of the extracted ladder with ``out`` and ``dump`` held at two thirds of the supply and ``top`` fed from a 4:1 PMOS mirror, in eight mismatch samples:
+
+   ==========  ==================  ==================  ==========
+   Corner      DNL                 INL                 Row
+   ==========  ==================  ==================  ==========
+   typical     0.18 to 0.55 LSB    0.16 to 0.36 LSB    met
+   slow_cold   0.17 to 0.38 LSB    0.14 to 0.44 LSB    met
+   fast_hot    1.32 to 1.82 LSB    1.05 to 1.25 LSB    not met
+   ==========  ==================  ==================  ==========
+
+   At fast_hot the DNL is the major carry at code 512, bent by the units' gate current as on the schematic (see Gate current against length). ``ladder_mc`` at typical without mismatch gives 0.246 LSB of DNL and 0.197 LSB of INL on the extracted ladder against 0.251 and 0.201 LSB on the schematic. The capacitance on ``out`` rises from 0.31 to 0.74 pF at code 0 and from 33.06 to 33.38 pF at code 1023, and on ``dump`` from 37.28 to 37.62 pF at code 0 and from 1.83 to 2.31 pF at code 1023. ``linearity`` at typical with two samples gives 0.39 to 0.41 LSB of DNL and 0.35 to 0.40 LSB of INL with the extracted ladder, against 0.33 to 0.46 and 0.39 to 0.43 LSB with the schematic.
+
+Fingers in the extracted netlist
+   Magic writes one device for each finger, without ``ng``, so a 48 um by 2 um unit in four fingers becomes four devices of 12 um by 2 um. The PDK draws its length and width mismatch once for each device, so the extracted ladder has four length draws for each unit where the schematic has one. In a scratch bench of 40 units at slow_cold a unit's current spread by 0.11 % as one device and by 0.07 to 0.09 % as four fingers. With eight samples at slow_cold the DNL at code 512 had a sigma of 0.59 LSB on the schematic, 0.34 LSB on the schematic with one device a finger (scratch) and 0.18 LSB on the extracted ladder, and the largest DNL was 1.16, 0.85 and 0.38 LSB. Note that the ``ladder_dnl`` row at slow_cold is met on the extracted ladder and missed on the schematic, so its margin rests on how the model draws the fingers, not on the drawing.
+
+First DRC run
+   The first layout had 15 kinds of violation. Stub centres at fractions of a unit were off the 5 nm grid, via arrays of more than three by three need 0.29 um between vias (V3.b1, V4.b1), the drivers' own pSD left notches of 0.24 um (pSD.b), and the ends of the tap strip lay outside the n-well (NW.d, NW.e, LU.b). Every coordinate is now snapped, via arrays use 0.29 um, one pSD shape covers the driver row and the tap strip ends inside the well.
+
+Strap runs across the centre
+   The two halves of the MSB series unit meet at the centre with ``n8`` on the same strap, so the script joined them and placed the stub of ``n8`` on the middle stub of ``top``. Runs of one net are now broken at the centre, except for ``top``, whose stub is the middle one.
+
+Short MSB paths
+   With ``out`` and ``dump`` on one metal and their collectors at the centre, the MSB's path to ``out`` came to 6.65 ohm at the least track width against 10 ohm for the other arms. The ``out`` collector is now the inner one and the MSB's stubs are narrowed, which gives 9.92 to 10.00 ohm.
+
+Area
+   With ``out`` and ``dump`` side by side on Metal4 the bands took 45 um and the ladder 56,400 um2. Stacking ``out`` on Metal5 over ``dump`` in one band for each slice brought it to 43,600 um2. A stub then crosses only the bands of inner slices, whose tracks end before it.
+
+Smaller units
+   A trial schematic with the low slices at 24 um by 1 um in two fingers (halves of one finger), a leg of two instances and a switch of four single-finger instances passed LVS at once. It failed DRC on Via2 enclosure and Metal3 spacing, because the stubs were sized for a two-finger half, and the wiring reached 15 ohm because the narrow stubs were too resistive. Each stub now takes the free width of its piece beside the A stub, tracks wider than 5 um keep 0.6 um of space (M4.f), and small via pads are grown to the least metal area. That trial now passes DRC and LVS with 10.00 ohm on every arm (37,700 um2). With 12 um by 0.5 um units in slices 0 to 4 the halves are too narrow for their stubs, so the script warns that the wiring is no longer equal, and DRC and LVS still pass.
+
 Summing node
 ------------
 
