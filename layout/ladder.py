@@ -230,6 +230,7 @@ top = layout.create_cell("ladder")
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 pin_layer = {name: layout.layer(*spec) for name, spec in PIN_LAYERS.items()}
 pcells = {}
+labels = set()
 
 
 def box(name, x0, y0, x1, y1):
@@ -264,6 +265,7 @@ def stack(lower, upper, x0, y0, x1, y1):
 
 def label(metal, text, x0, y0, x1, y1):
     x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    labels.add(text)
     top.shapes(pin_layer[metal]).insert(pya.DBox(x0, y0, x1, y1))
     top.shapes(pin_layer[metal]).insert(pya.DText(text, pya.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
 
@@ -290,7 +292,7 @@ for piece in row:
     if piece.role != "dummy":
         box("m2", piece.x, ROW_STRAP_B[0], piece.x + piece.width, ROW_STRAP_B[1])
 
-# Join the gates of each device
+    # join the gates of each device
     bar = piece.height + 0.15
     box("poly", piece.x + 0.30, bar, piece.x + piece.width - 0.30, bar + 0.43)
     for i in range(piece.fingers):
@@ -399,7 +401,7 @@ def link_width(net, y_centre):
     return width, resistance + SHEET * span / width
 
 
-def arm_resistance(net, x, stub_width, width, centre, zone, bar):
+def arm_resistance(net, x, stub_width, width, centre, bar):
     middle = sum(COLLECTOR[net]) / 2
     return (SHEET * (stub_top("b") - centre) / stub_width
             + SHEET * (abs(x) - middle) / width
@@ -409,9 +411,10 @@ def arm_resistance(net, x, stub_width, width, centre, zone, bar):
 
 # Size and stack the tracks below the row
 # Dump runs on Metal4 and out on Metal5 above it, one band a slice with the MSB nearest
-# the row. The MSB's paths are too short to reach the arm resistance at the least width,
-# so their stubs are narrowed instead. A stub then drops only past the bands of inner slices, whose tracks end short
-# of it. Widths depend on depth, so the stack is laid out three times.
+# the row, so a stub drops only past the bands of inner slices, whose tracks end short of
+# it. The MSB's paths are too short to reach the arm resistance at the least width, so
+# their stubs are narrowed instead. Widths depend on depth, so the stack is laid out
+# three times.
 widths = {}
 resistances = {}
 stub_widths = {}
@@ -439,14 +442,14 @@ for _ in range(3):
                 side = 1 if x > 0 else -1
                 middle = sum(COLLECTOR[key[0]]) / 2
                 stub_width = stub_widths.get((key, side), stub_width)
-                budget = max(1.0, ARM_WIRE - arm_resistance(key[0], x, stub_width, 1e9, centre, zone, bar_estimate))
+                budget = max(1.0, ARM_WIRE - arm_resistance(key[0], x, stub_width, 1e9, centre, bar_estimate))
                 segments[side] = max(MIN_WIDTH, SHEET * (abs(x) - middle) / budget)
-                resistance = arm_resistance(key[0], x, stub_width, segments[side], centre, zone, bar_estimate)
+                resistance = arm_resistance(key[0], x, stub_width, segments[side], centre, bar_estimate)
                 if resistance < ARM_WIRE - 0.05:
                     vertical = SHEET * (stub_top("b") - centre) / stub_width
                     stub_width = max(0.6, SHEET * (stub_top("b") - centre) / (ARM_WIRE - resistance + vertical))
                     stub_widths[(key, side)] = stub_width
-                    resistance = arm_resistance(key[0], x, stub_width, segments[side], centre, zone, bar_estimate)
+                    resistance = arm_resistance(key[0], x, stub_width, segments[side], centre, bar_estimate)
                 resistances[(key, side)] = resistance
             widths[key] = max(segments.values())
             widths[(key, "segments")] = segments
@@ -558,6 +561,8 @@ gate_stubs = {}
 for piece in row:
     if piece.role == "dummy":
         continue
+    if piece.gate not in gate_tracks:
+        fail("no gate line for %s" % piece.gate)
     x = piece.x + piece.width / 2
     y0, y1 = gate_tracks[piece.gate]
     box("m2", x - 0.15, piece.gate_y - 0.13, x + 0.15, y1)
@@ -567,7 +572,9 @@ for piece in row:
 
 # Driver row
 driver_base = gate_top + 1.0
-pair_pitch = 2.8
+driver_length = max(device.l for device in drivers.values())
+stage_pitch = max(1.3, driver_length + 1.31)
+pair_pitch = stage_pitch + max(1.5, driver_length + 1.2)
 pair_count = len(slices)
 driver_left = -pair_count * pair_pitch / 2
 n_width = max(drivers[(kind, "n", k)].w for kind in ("drv", "buf") for k in slices)
@@ -596,7 +603,7 @@ label("m1", "avdd", driver_x0, avdd_rail[0], driver_x0 + 1.0, avdd_rail[1])
 for index, k in enumerate(sorted(slices, reverse=True)):
     x_pair = driver_left + index * pair_pitch + 0.5
     for stage, kind in enumerate(("drv", "buf")):
-        x0 = x_pair + stage * 1.3
+        x0 = x_pair + stage * stage_pitch
         nmos, pmos = drivers[(kind, "n", k)], drivers[(kind, "p", k)]
         if nmos.ng != 1 or pmos.ng != 1 or abs(nmos.l - pmos.l) > 1e-6:
             fail("the driver row expects single-finger inverters")
@@ -615,7 +622,7 @@ for index, k in enumerate(sorted(slices, reverse=True)):
             box("via1", x0 - 0.30, middle_y - 0.095, x0 - 0.11, middle_y + 0.095)
             box("m2", x0 - 0.40, middle_y - 0.25, x0 - 0.01, middle_y + 0.25)
             label("m2", nmos.nets[1], x0 - 0.40, middle_y - 0.25, x0 - 0.01, middle_y + 0.25)
-            box("m1", drain, middle_y - 0.13, x0 + 1.3 - 0.3, middle_y + 0.13)
+            box("m1", drain, middle_y - 0.13, x0 + stage_pitch - 0.3, middle_y + 0.13)
         output_y = p_bottom + p_width / 2
         box("m1", drain - 0.145, output_y - 0.2, drain + 0.145, output_y + 0.2)
         stack("m2", "m3", drain - 0.2, output_y - 0.2, drain + 0.2, output_y + 0.2)
@@ -638,6 +645,10 @@ y0, y1 = gate_tracks["vss"]
 box("m4", x - 0.25, y0, x + 0.25, driver_base + 0.5)
 vias("via3", x - 0.25, y0, x + 0.25, y1)
 stack("m1", "m4", x - 0.25, driver_base, x + 0.25, driver_base + 0.5)
+
+# Check the ports
+if labels != set(ports):
+    fail("ports %s are not labelled" % sorted(set(ports) ^ labels))
 
 # Write the layout
 os.makedirs(os.path.dirname(output_path) or ".", exist_ok=True)
