@@ -93,9 +93,9 @@ Results
    fast_hot    1.58 to 1.96 LSB    1.13 to 1.36 LSB    not met
    ==========  ==================  ==================  ==========
 
-   At fast_hot the DNL is the major carry at code 512, bent by the units' gate current as on the schematic (see Gate current against length). ``ladder_mc`` at typical without mismatch gives 0.246 LSB of DNL and 0.197 LSB of INL on the extracted ladder against 0.251 and 0.201 LSB on the schematic. The capacitance on ``out`` rises from 0.31 to 0.74 pF at code 0 and from 33.06 to 33.38 pF at code 1023, and on ``dump`` from 37.28 to 37.62 pF at code 0 and from 1.83 to 2.31 pF at code 1023. ``linearity`` at typical with two samples gives 0.42 to 0.66 LSB of DNL and 0.31 to 0.41 LSB of INL with the extracted ladder, against 0.33 to 0.46 and 0.39 to 0.43 LSB with the schematic.
+   At fast_hot the DNL is the major carry at code 512, bent by the units' gate current as on the schematic (see Gate current against length). ``ladder_mc`` at typical without mismatch gives 0.246 LSB of DNL and 0.197 LSB of INL on the extracted ladder against 0.251 and 0.201 LSB on the schematic. The capacitance on ``out`` rises from 0.31 to 0.74 pF at code 0 and from 33.06 to 33.38 pF at code 1023, and on ``dump`` from 37.28 to 37.62 pF at code 0 and from 1.83 to 2.31 pF at code 1023. ``linearity`` at typical with two samples gives 0.42 to 0.66 LSB of DNL and 0.31 to 0.41 LSB of INL with the extracted ladder, against 0.33 to 0.46 and 0.39 to 0.43 LSB with the schematic. With the extracted ladder ``loop_summing`` at typical gives 57.0 degrees against 57.2 degrees on the schematic, and ``summing_settle`` a worst residue of 0.68 LSB (bit 8) against 0.76 LSB.
 
-   Note that the samples follow the order in which the extraction writes the devices. The driver row of commit 06ec04e differed only in its pitch, and there ``ladder_alone`` gave 0.18 to 0.55, 0.17 to 0.38 and 1.32 to 1.82 LSB of DNL at the three corners. Eight samples therefore fix the row's figure but not its margin.
+   Note that the samples follow the order in which the extraction writes the devices. The driver row of commit 06ec04e differed only in its pitch, and there ``ladder_alone`` gave 0.18 to 0.55, 0.17 to 0.38 and 1.32 to 1.82 LSB of DNL at the three corners. Eight samples therefore fix the row's figure but not its margin. In 32 samples at slow_cold the extracted ladder gave 0.07 to 0.91 LSB, one sample above 0.9 LSB.
 
 Fingers in the extracted netlist
    Magic writes one device for each finger, without ``ng``, so a 48 um by 2 um unit in four fingers becomes four devices of 12 um by 2 um. The PDK draws its length and width mismatch once for each device, so the extracted ladder has four length draws for each unit where the schematic has one. In a scratch bench of 40 units at slow_cold a unit's current spread by 0.11 % as one device and by 0.07 to 0.09 % as four fingers. With eight samples at slow_cold the DNL at code 512 had a sigma of 0.59 LSB on the schematic, 0.34 LSB on the schematic with one device a finger (scratch) and 0.33 LSB on the extracted ladder (0.18 LSB on commit 06ec04e), and the largest DNL was 1.16, 0.85 and 0.58 LSB. The ``ladder_dnl`` row at slow_cold is therefore met on the extracted ladder and missed on the schematic, and the difference comes from how the model draws the fingers, not from the drawing.
