@@ -2,13 +2,23 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/katladdersar.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: build/sar.vvp build/sar_vectors.so
+all: build/sar.vvp build/sar_vectors.so build/gds/ladder.gds
 
 # Compile the SAR logic for d_cosim
 build/sar.vvp: rtl/sar.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/sar.sv
+
+# Draw the ladder from its schematic
+build/gds/ladder.gds: layout/ladder.py ip/ladder.sp
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/ladder.py -rd schematic=ip/ladder.sp -rd output=$@
+
+# Rewrite the committed doc/ladder_layout.png from the GDS (make ladder_image)
+ladder_image: build/gds/ladder.gds
+	$(KLAYOUT) -r layout/ladder.py -rd output=build/gds/ladder.gds -rd image=doc/ladder_layout.png
 
 # Build the SAR logic for d_cosim in Verilator
 build/sar_vectors.so: rtl/sar_vectors.v rtl/sar.sv
@@ -33,4 +43,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all test convert signoff clean
+.PHONY: all ladder_image test convert signoff clean
