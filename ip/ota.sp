@@ -1,12 +1,12 @@
 * Folded-cascode OTA with auxiliary input
 
-.subckt ota inp inm auxp auxm o nbias avdd vss bias_scale=0.5
+.subckt ota inp inm auxp auxm o nbias avdd vss bias_scale=0.5 tail_scale=1
 
 * Bias density is 5 uA per um of an l=1u NMOS at nbias, so every current below
 * scales with the reference diode that drives nbias.
 
 * tail sinks
-xtail tail nbias vss vss sg13_lv_nmos w=12.8u l=1u ng=4
+xtail tail nbias vss vss sg13_lv_nmos w={12.8u*tail_scale} l=1u ng=4
 * 64 uA, about 1 mS of pair gm in weak inversion
 xtail_aux tail_aux nbias vss vss sg13_lv_nmos w=1.6u l=1u
 * 8 uA, one eighth of the main tail
