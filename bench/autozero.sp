@@ -78,11 +78,6 @@ xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
 * leaves them. The stores then need no auto-zero in the operating point.
 .ic v(xsum.hold_out)={2*vdd/3 + start_offset} v(xsum.hold_dump)={2*vdd/3 + start_offset}
 
-* Guess the bias master's nodes near their running levels, so the operating point
-* converges without the transient fallback, which would drop the stores' start.
-.nodeset v(xsum.pbias)={vdd - 0.58} v(xsum.ncg)={vdd - 0.23} v(xsum.pn_mid)=0.38
-+ v(xsum.nbias_a)=0.37 v(ibias_sum)=0.46
-
 .control
 save out dump cmp xsum.hold_out xsum.hold_dump
 tran 0.5n 12110n

@@ -133,7 +133,7 @@ repeat 2
   alter vaz_dump dc = 0
   alter vpa dc = $integrator
   alter vpb dc = $integrator
-  noise v(preamp_difference) iinject dec 20 10k 1g
+  noise v(preamp_difference) iinject dec 20 10k 1g 1
   let spectrum = $case*2 - 1
   setplot noise$&spectrum
 
@@ -143,13 +143,39 @@ repeat 2
   let weight = (sin(x)/x)^2
   let density = inoise_spectrum^2*weight
   let total = 0
+  let trap = f*0
   let k = 1
   while k lt length(f)
     let total = total + 0.5*(density[k] + density[k - 1])*(f[k] - f[k - 1])
+    let trap[k] = trap[k] + 0.5*(f[k] - f[k - 1])
+    let trap[k - 1] = trap[k - 1] + 0.5*(f[k] - f[k - 1])
     let k = k + 1
   end
   let noise_case = sqrt(total)/const.lsb
   echo $names[$case] = $&noise_case
+
+  * Refer each device's output density to the input and weight it as above
+  * The per-device vectors are only known by name from display, so a shell step
+  * writes one line for each device total into a script that ngspice sources.
+  * Names that hold a blank or an underscore part are a device's separate sources.
+  let noise_scale = weight*trap*length(f)*(inoise_spectrum/onoise_spectrum)^2/const.lsb^2
+  let device_sum = 0
+  set label = $names[$case]
+  display > noise_vectors.txt
+  shell sh -c "rm -f device_shares.txt; echo '*ng_script' > device_shares.scr"
+  shell sh -c "grep -o -E '^ *onoise_[^: ]*' noise_vectors.txt | tr -d ' ' | grep -v -e _lv_nmos_ -e _lv_pmos_ -e nr1_ -e _1overf -e _thermal -e onoise_spectrum | sed -E 'h; s,.*,print sqrt(mean(&^2*noise_scale)) >> device_shares.txt,; p; g; s,.*,let device_sum = device_sum + mean(&^2*noise_scale),' >> device_shares.scr"
+  source device_shares.scr
+  let device_total = sqrt(device_sum)
+  echo $label from the devices added up: $&device_total
+  if abs(device_total/noise_case - 1) gt 0.01
+    echo "comparator_noise: the device shares do not add up to $label"
+    quit 1
+  end
+
+  * Print the five largest shares
+  shell sh -c "echo '*ng_script' > largest.scr"
+  shell sh -c "sort -g -r -k 3 device_shares.txt | head -n 5 | sed -E 's,^sqrt.mean.onoise_([nr][.])?,,; s,([.](nsg13_lv_nmos|nsg13_lv_pmos|nr1|r1))?[[:punct:]]2[*]noise_scale[)][)] [[:punct:]] , ,; s,^,echo $label share in rms LSB: ,' >> largest.scr"
+  source largest.scr
   set result$case = "$&noise_case"
   let next = $case + 1
   set case = "$&next"

@@ -151,7 +151,7 @@ xbad_e nba_e nba_e 0 0 sg13_lv_nmos w=2u l=1u
 xrs_e ref_e nbias_e 0 0 sg13_lv_nmos w=2u l=1u
 xrr_e avdd ref_e 0 rppd w=1u l=72u
 xrc_e ref_e avdd cap_cmim w=26u l=26u
-xfeed_e node_e pbias_e avdd avdd sg13_lv_pmos w=128u l=1u ng=8
+xfeed_e node_e pbias_e avdd avdd sg13_lv_pmos w=138.2u l=1u ng=9
 cwire_node_e node_e 0 150f
 rhalf_e half_e_src half_e 1k
 ivi_e avdd ibias_e 10u
@@ -170,7 +170,7 @@ xbad_f nba_f nba_f 0 0 sg13_lv_nmos w=2u l=1u
 xrs_f ref_f nbias_f 0 0 sg13_lv_nmos w=2u l=1u
 xrr_f avdd ref_f 0 rppd w=1u l=72u
 xrc_f ref_f avdd cap_cmim w=26u l=26u
-xfeed_f node_f pbias_f avdd avdd sg13_lv_pmos w=128u l=1u ng=8
+xfeed_f node_f pbias_f avdd avdd sg13_lv_pmos w=138.2u l=1u ng=9
 cwire_node_f node_f 0 150f
 rhalf_f half_f_src half_f 1k
 ivi_f avdd ibias_f 10u

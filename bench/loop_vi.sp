@@ -1,14 +1,36 @@
 V-I converter loop phase margin
 .include ../ip/voltage_to_current.sp
+.include ../ip/ladder.sp
+.include ../ip/summing_node.sp
+.include ../ip/comparator.sp
 
-* Supply and bias the converter
-* node_a is held by an ideal source here. With the summing node's own A loop at
-* node_a, the operating point at slow_cold does not converge (see the design notes).
+* Supply, with the reference's outputs as stand-ins: 120 uA into the ladder top
+* through its output resistance, vt at two thirds of the supply, the bias currents
 vdd avdd 0 {vdd}
-vnode_a node_a 0 {vdd - 0.2}
-ibias avdd ibias_vi 10u
+iref avdd top 120u
+rref_output avdd top 400k
+bvt vt_source 0 v={vdd}*2/3
+rvt vt_source vt 100k
+cvt vt 0 2p
+ibias_vi avdd ibias_vi 10u
+ibias_sum avdd ibias_sum 20u
+ibias_cmp avdd ibias_cmp 10u
 
-* Drive the held voltage with an AC stimulus
+* Hold the code at mid-scale with both terminals auto-zeroed, so every store has a
+* DC path, and the preamp in reset
+vcode_on code_on 0 {vdd}
+vcode_off code_off 0 0
+vaz az 0 {vdd}
+vstrobe strobe 0 {vdd}
+xladder code_on code_off code_off code_off code_off code_off code_off code_off code_off code_off
++ top out dump avdd 0 ladder
+xsum out dump node_a cmp az az vt ibias_sum avdd 0 summing_node
+xcmp cmp strobe q done ibias_cmp avdd 0 comparator
+cq q 0 20f
+cdone done 0 20f
+
+* Drive the held voltage with an AC stimulus. node_a is the summing node's own,
+* held by its A loop.
 vhalf source 0 0.05 ac 1
 rsource source half 1k
 xvi half node_a ibias_vi avdd 0 voltage_to_current

@@ -30,15 +30,19 @@ xref_res avdd ref_a vss rppd w=1u l=72u
 xref_cap ref_a avdd cap_cmim w=26u l=26u
 * 1 pF, holds ref_a against the OTA input kickback
 
-* A OTA bias at one fifth density
-xbias_a ncg pbias avdd avdd sg13_lv_pmos w=1.25u l=1u
+* cascode gate and A OTA bias
+* Feed this branch from the port current through its own PMOS diode. Fed from the
+* master that it cascodes, it also rested at zero current, and the operating points
+* at slow_cold failed even with a weak pull-up on ncg.
+xbias_cn pcg ibias_sum vss vss sg13_lv_nmos w=1u l=2.5u
+* about 2 uA. A 0.4 um wide copy moved by a factor of 1.8 over the corners.
+xbias_cp pcg pcg avdd avdd sg13_lv_pmos w=1.6u l=1u
+xbias_a ncg pcg avdd avdd sg13_lv_pmos w=1.5u l=1u
+* about 2 uA, as the master's copy and its pull-up gave, so pn_mid and the offset stay put
 xbias_at ncg ncg nbias_a vss sg13_lv_nmos w=0.8u l=0.5u
 * a tenth of xbias_pc at its density, so ncg sets pn_mid near nbias_a
 xbias_ad nbias_a nbias_a vss vss sg13_lv_nmos w=2u l=1u
 * 2 uA into 2 um, 1 uA/um, so the A OTA draws about 21 uA
-xbias_start ncg vss avdd avdd sg13_lv_pmos w=0.15u l=10u
-* The master cascode and this branch feed each other and also rest at zero current.
-* A weak pull-up on ncg leaves only the running state and adds 0.3 to 0.7 uA.
 
 * OUT and DUMP regulated cascodes
 xreg_out out out cmp vt az_out hold_out hold_out ibias_sum pbias avdd vss regulated_cascode
