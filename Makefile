@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/katladdersar.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: build/sar.vvp build/gds/ladder.gds
+all: build/sar.vvp build/sar_vectors.so build/gds/ladder.gds
 
 # Compile the SAR logic for d_cosim
 build/sar.vvp: rtl/sar.sv
@@ -19,6 +19,14 @@ build/gds/ladder.gds: layout/ladder.py ip/ladder.sp
 # Rewrite the committed doc/ladder_layout.png from the GDS (make ladder_image)
 ladder_image: build/gds/ladder.gds
 	$(KLAYOUT) -r layout/ladder.py -rd output=build/gds/ladder.gds -rd image=doc/ladder_layout.png
+
+# Build the SAR logic for d_cosim in Verilator
+build/sar_vectors.so: rtl/sar_vectors.v rtl/sar.sv
+	mkdir -p build/verilator
+	rm -rf build/verilator/*
+	cd build/verilator && ngspice vlnggen ../../rtl/sar_vectors.v ../../rtl/sar.sv
+	test -f build/verilator/sar_vectors.so
+	cp build/verilator/sar_vectors.so $@
 
 # Run the measure tests
 test:
