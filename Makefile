@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/katladdersar.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: build/sar.vvp build/sar_vectors.so build/gds/ladder.gds
+all: build/sar.vvp build/sar_vectors.so build/gds/ladder.gds build/gds/summing_node.gds
 
 # Compile the SAR logic for d_cosim
 build/sar.vvp: rtl/sar.sv
@@ -19,6 +19,15 @@ build/gds/ladder.gds: layout/ladder.py ip/ladder.sp
 # Rewrite the committed doc/ladder_layout.png from the GDS (make ladder_image)
 ladder_image: build/gds/ladder.gds
 	$(KLAYOUT) -r layout/ladder.py -rd output=build/gds/ladder.gds -rd image=doc/ladder_layout.png
+
+# Draw the summing node from its schematic and the OTA's
+build/gds/summing_node.gds: layout/summing_node.py ip/summing_node.sp ip/ota.sp
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/summing_node.py -rd schematic=ip/summing_node.sp -rd ota=ip/ota.sp -rd output=$@
+
+# Rewrite the committed doc/summing_node_layout.png from the GDS (make summing_node_image)
+summing_node_image: build/gds/summing_node.gds
+	$(KLAYOUT) -r layout/summing_node.py -rd output=build/gds/summing_node.gds -rd image=doc/summing_node_layout.png
 
 # Build the SAR logic for d_cosim in Verilator
 build/sar_vectors.so: rtl/sar_vectors.v rtl/sar.sv
@@ -43,4 +52,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all ladder_image test convert signoff clean
+.PHONY: all ladder_image summing_node_image test convert signoff clean

@@ -73,6 +73,11 @@ xladder code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 top out_ladd
 vsense_out out_ladder out 0
 vsense_dump dump_ladder dump 0
 xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
+* wire loads between the ladder, the summing node and the comparator, estimated
+cwire_out out 0 200f
+cwire_dump dump 0 200f
+cwire_cmp cmp 0 100f
+cwire_node_a node_a 0 100f
 
 * Start both stores 15 mV above vt, further from their settled values than a conversion
 * leaves them. The stores then need no auto-zero in the operating point.

@@ -79,6 +79,11 @@ iinject 0 cmp dc 0 ac 1
 xref vref top vt ibias_vi ibias_sum ibias_cmp avdd 0 reference
 xladder code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 top out dump avdd 0 ladder
 xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
+* wire loads between the ladder, the summing node and the comparator, estimated
+cwire_out out 0 200f
+cwire_dump dump 0 200f
+cwire_cmp cmp 0 100f
+cwire_node_a node_a 0 100f
 xvi half node_a ibias_vi avdd 0 voltage_to_current
 xcmp cmp strobe q done ibias_cmp avdd 0 comparator
 cq q 0 20f

@@ -54,6 +54,11 @@ raz_dump az_dump_src az_dump 1k
 xladder code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 top out_ladder dump avdd 0 ladder
 vsense out_ladder out 0
 xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
+* wire loads between the ladder, the summing node and the comparator, estimated
+cwire_out out 0 200f
+cwire_dump dump 0 200f
+cwire_cmp cmp 0 100f
+cwire_node_a node_a 0 100f
 
 .control
 save top out dump node_a cmp xsum.xreg_out.gate xsum.xreg_dump.gate xsum.xreg_a.gate xsum.ref_a vsense#branch vavdd#branch

@@ -25,6 +25,11 @@ vstrobe strobe 0 {vdd}
 xladder code_on code_off code_off code_off code_off code_off code_off code_off code_off code_off
 + top out dump avdd 0 ladder
 xsum out dump node_a cmp az az vt ibias_sum avdd 0 summing_node
+* wire loads between the ladder, the summing node and the comparator, estimated
+cwire_out out 0 200f
+cwire_dump dump 0 200f
+cwire_cmp cmp 0 100f
+cwire_node_a node_a 0 100f
 xcmp cmp strobe q done ibias_cmp avdd 0 comparator
 cq q 0 20f
 cdone done 0 20f

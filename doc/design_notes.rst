@@ -213,6 +213,72 @@ V-I loop against the real ``node_a``
 Time reversal at fast_hot
    At fast_hot ``convert`` printed "time reversal in Icarus Shim VPI" six times, which voided the run although every code was read. Each one fell 0.55 to 0.72 ns after R2, where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejected a time step there after Icarus had advanced by 17 to 25 ps, and Icarus cannot step back. The logic has no delays, so it now runs in ``d_cosim`` as a Verilator model, which is evaluated on each input change and holds no time of its own. ``sar_cosim`` gives the same codes at typical, and ``convert`` at fast_hot runs with no error and gives the codes of the Icarus run (41, 636, 159, 769, 329, 958, 499 and 888, level error 2.20 LSB). Icarus still compiles the logic in ``make``.
 
+Summing node layout
+-------------------
+
+The summing node is drawn by ``layout/summing_node.py`` from the PDK's parameterised cells. The script reads the summing node's schematic and the OTA's, flattens the ``regulated_cascode``, ``input_cascode`` and ``ota`` instances and evaluates each size expression with the instance's own parameters (``bias_scale``, ``held_side``), so you redraw a change of size in either netlist with ``make``, which writes ``build/gds/summing_node.gds``. ``make summing_node_image`` renders ``doc/summing_node_layout.png``. The configuration of kind analog for the summing node alone runs DRC, LVS and extraction and holds the ``summing_phase_margin`` row with ``summing_alone``, and the converter's configuration simulates the extracted summing node in every bench that instantiates ``summing_node``.
+
+Floor plan
+   All devices stand in one row with their active areas on a common baseline. From left to right the row holds the DUMP regulated cascode with its OTA, the OUT regulated cascode with its OTA, the A loop with its OTA, and the bias master with ``I_f``, ``I_s`` and the A reference. DUMP is the mirror image of OUT about the axis between them, device for device and terminal for terminal. Within each group the devices are sorted into runs that share a well or the substrate: the cascode in its own n-well tied to its source, the PMOS devices in an n-well on ``avdd``, the poly resistor, then the NMOS devices. Every run has a tap strip below it and a tap column at its start, and every device taller than 14 um has a tap column beside it, so no active area is more than 20 um from a tap (LU.a, LU.b). The OTA's cascodes and mirror keep one finger each, as the schematic has them, and every other device is drawn with the fingers that its ``ng`` gives. The MIM stores and the held compensation capacitors lie over the row of the regulated cascode they serve, the smallest nearest the axis, and the A reference capacitor lies over the bias group.
+
+Wiring
+   Each MOS device has its sources joined by a Metal1 bar below the active area, its drains by a Metal2 strap across it and its gates by a poly bar above it, and each of the three terminals has its own slot for a vertical Metal3 stub. The stubs run to Metal4 tracks in a channel above the row, which faces the ladder, or below it. Each net takes one track, and nets whose stubs do not overlap share a track. Every DUMP net takes the track of its OUT twin, so both halves see the same neighbours. The capacitors reach the upper channel on Metal5, the top plate through a TopMetal1 lead and a TopVia1 at the inner edge of the MIM. ``avdd`` and ``vss`` have a track in both channels, joined beyond the right end of the row. The auto-zero controls run in the lower channel and the store tracks keep 1.7 um to their neighbours (see Couplings onto the stores).
+
+   ==============  =======  ==============================================
+   Port            Layer    Place
+   ==============  =======  ==============================================
+   out, dump       Metal4   outermost tracks of the upper channel, at the
+                            axis between DUMP and OUT
+   avdd, vss       Metal4   upper channel, left end
+   cmp, node_a     Metal4   outermost tracks of the lower channel
+   az_out, az_dump Metal4   lower channel, left end of their tracks
+   vt, ibias_sum   Metal4   lower channel, left end of their tracks
+   ==============  =======  ==============================================
+
+Results
+   ===============================  ==============================================
+   Item                             Result
+   ===============================  ==============================================
+   Area                             838.0 um by 113.6 um, 95,210 um2
+   DRC, kit's KLayout deck          no violation
+   LVS, Magic and netgen            match, 127 devices and 66 nets after merging
+   Wiring capacitance               3.76 pF in all, 88 fF on ``out``, 92 fF on
+                                    ``dump``, 116 fF on ``cmp``, 108 fF on
+                                    ``node_a``, 115 and 96 fF on the OUT and
+                                    DUMP cascode gates, 58 fF on each store
+   ===============================  ==============================================
+
+   The area is well above the plan's share of the summing node (0.08 mm2 for the ladder and summing node, of which the ladder takes 43,600 um2). The row is as tall as the 72 um A reference resistor and the 64 um single-finger OTA cascodes, while most devices are 10 to 16 um tall, so much of the row above them holds only stubs and capacitors.
+
+Loop margins of the drawn block
+   ``summing_alone`` measures every loop of the summing node on its own, each as ``loop_summing`` does and each the only open loop of its copy: OUT and DUMP in conversion, opened at the main input, and in auto-zero, opened at the auxiliary input, at codes 0 and 1023, and the A loop at 0.1 V and 0.7 V input with the V-I converter driving ``node_a``. The extracted netlist is flat, so the bench is a command that cuts the netlist under test at the OTA inputs (the switch from the terminal to ``in_sense``, the auxiliary pair's gate on the store, the A pair's gate on ``node_a``), brings the stores out as ports and runs the deck on that copy. Each terminal is loaded with the R and C of the extracted ladder's admittance at the loop's crossing, taken once at typical, a current source for the ladder's DC current, the wire loads that the converter's top level carries and the real comparator on ``cmp``.
+
+   ==========  ==========================  ==========================  ========
+   Corner      Extracted                   Schematic                   Row
+   ==========  ==========================  ==========================  ========
+   typical     56.61 degrees (DUMP in      55.61 degrees               met
+               auto-zero, code 0)
+   slow_cold   55.27 degrees (the same)    54.06 degrees (missed)      met
+   fast_hot    56.62 degrees (the same)    55.76 degrees               met
+   ==========  ==========================  ==========================  ========
+
+   The extracted block reads 0.9 to 1.2 degrees above the schematic at every corner. The next least loops on the extracted block are the A loop at 0.7 V input (59.6, 61.8 and 58.7 degrees) and OUT in conversion at code 1023 (61.5, 58.0 and 58.9 degrees).
+
+Fingers in the extracted netlist
+   Magic writes one device for each finger, with its own drain and source areas, so the 117 devices of the schematic become 305 in the extracted netlist, and netgen merges them again for LVS. The fingers that the layout keeps single (the OTA's cascodes and mirror) stay single, and every multi-finger device becomes ``ng`` devices of ``w/ng``. As in the ladder, each finger then takes its own length and width draw in a mismatch run, which no row of this configuration simulates.
+
+Converter benches on the extracted block
+   With the drawn summing node, ``summing_settle`` at typical gives a worst residue of 0.68 LSB (bit 8) and 5.2 uV between the terminals, against 0.76 LSB and -28.3 uV on the schematic (both with the extracted ladder). ``loop_summing`` instantiates ``regulated_cascode`` and ``input_cascode`` directly and never ``summing_node``, so it still simulates those schematics with the extracted ladder and gives 57.04 degrees at typical, as before. Its margins reach the drawn block only through ``summing_alone``.
+
+Couplings onto the stores
+   The first routing packed all tracks left edge first across the whole row, so OUT and DUMP had different neighbours. ``summing_settle`` at typical then gave -232 uV between the terminals and 6.3 LSB at bit 9, because the residue is taken against the ladder's total current before the MSB trial, which was still 1.3 uA high while the terminals moved. OUT's store had 8.7 fF to the gate line of its dummy switch (``az_l``) and DUMP's store none. Giving each DUMP net its OUT twin's track made the two halves equal, and gave 479 uV, now from the switch edge of each half. The gate stubs of the store switches rose beside the store's own stubs to the upper channel. With the auto-zero controls in the lower channel and 1.7 um around the store tracks, each store has under 0.7 fF to its controls, and ``summing_settle`` gives 5.2 uV and 0.68 LSB. The store-to-gate coupling fell from 29 fF to 4.7 fF.
+
+First DRC run
+   The tap columns' contacts overlapped those of the tap strip, which formed contact bars (CntB.a, CntB.a1, CntB.b2). Via origins that were snapped one by one left 0.175 um between contacts in long columns (Cnt.b). The drain pads of single-finger devices and the short drain straps were under the least Metal1 and Metal2 areas. The columns' contacts now start above the strip, every array is snapped once at its origin, and pads and straps have their least size.
+
+Loop margins measured without opening the loop
+   The bench first measured each loop without cutting the netlist, as the product of the gate-to-terminal transfer with the gate side driven (``vt`` or the supply) and the terminal-to-gate transfer with a current into the terminal. On the schematic this read 1.4 to 15.6 degrees below the loop opened at the OTA input under the same loads, so it was replaced by the cut netlist. The first cut netlist had both terminals in auto-zero at once and OUT and DUMP opened together, with the auxiliary input tied to the terminal rather than the store, and gave 54.85 degrees at slow_cold on the extracted block (DUMP in auto-zero, code 0). In the converter only one terminal is in auto-zero at a time, as in ``loop_summing``, and the bench now opens one loop a copy and holds each auxiliary input on its store.
+
 Comparator
 ----------
 

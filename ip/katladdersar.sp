@@ -50,5 +50,11 @@ cwire_comp_done comp_done vss 20f
 * half and node_a run from the input side to the summing node, about 200 um.
 cwire_half half vss 20f
 cwire_node_a_route node_a vss 50f
+* out and dump run from the ladder to the summing node and cmp on to the comparator. These
+* and node_a keep the loads that the summing node's schematic carried.
+cwire_out out vss 200f
+cwire_dump dump vss 200f
+cwire_cmp cmp vss 100f
+cwire_node_a node_a vss 100f
 
 .ends katladdersar

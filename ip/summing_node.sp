@@ -53,12 +53,6 @@ xload_dump dump_load dump_load vss vss sg13_lv_nmos w=28u l=1u ng=4
 * A regulated cascode
 xreg_a node_a node_a cmp ref_a nbias_a avdd vss input_cascode
 
-* wire loads from the ladder and to the comparator, estimated until extraction
-cwire_out out vss 200f
-cwire_dump dump vss 200f
-cwire_cmp cmp vss 100f
-cwire_node_a node_a vss 100f
-
 .ends summing_node
 
 * Input-side regulated cascode, the A loop
