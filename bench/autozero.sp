@@ -73,15 +73,15 @@ xladder code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 top out_ladd
 vsense_out out_ladder out 0
 vsense_dump dump_ladder dump 0
 xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
+* wire loads between the ladder, the summing node and the comparator, estimated
+cwire_out out 0 200f
+cwire_dump dump 0 200f
+cwire_cmp cmp 0 100f
+cwire_node_a node_a 0 100f
 
 * Start both stores 15 mV above vt, further from their settled values than a conversion
 * leaves them. The stores then need no auto-zero in the operating point.
 .ic v(xsum.hold_out)={2*vdd/3 + start_offset} v(xsum.hold_dump)={2*vdd/3 + start_offset}
-
-* Guess the bias master's nodes near their running levels, so the operating point
-* converges without the transient fallback, which would drop the stores' start.
-.nodeset v(xsum.pbias)={vdd - 0.58} v(xsum.ncg)={vdd - 0.23} v(xsum.pn_mid)=0.38
-+ v(xsum.nbias_a)=0.37 v(ibias_sum)=0.46
 
 .control
 save out dump cmp xsum.hold_out xsum.hold_dump
