@@ -154,10 +154,11 @@ repeat 2
   let noise_case = sqrt(total)/const.lsb
   echo $names[$case] = $&noise_case
 
-  * Refer each device's output density to the input and weight it as above
-  * The per-device vectors are only known by name from display, so a shell step
-  * writes one line for each device total into a script that ngspice sources.
-  * Names that hold a blank or an underscore part are a device's separate sources.
+  * Rank the devices by their share of the weighted input noise
+  * The device vectors are known only by name, from display, so a shell step writes
+  * one line for each device total into a script that ngspice then sources. ngspice
+  * strips backslashes and closes up the blanks around = in a shell line, so the
+  * patterns use neither. A device's separate sources carry a suffix and are left out.
   let noise_scale = weight*trap*length(f)*(inoise_spectrum/onoise_spectrum)^2/const.lsb^2
   let device_sum = 0
   set label = $names[$case]

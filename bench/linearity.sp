@@ -19,22 +19,22 @@ cvt vt 0 2p
 ibias_sum avdd ibias_sum 20u
 ibias_cmp avdd ibias_cmp 10u
 
-* Decode the swept code into the ten code inputs, each through 1 kohm.
-* Between two codes every input moves linearly, so the sweep follows a continuous
-* path and each operating point starts from the last one.
+* Decode the swept code into the ten code inputs, each through 1 kohm
+* Round the swept value first. At a whole code the last bits of code_value moved
+* floor() between two codes during the iterations, and the operating points at
+* 128, 256 and 512 failed.
 .func bit_of(n, weight) {floor(n/weight) - 2*floor(n/(2*weight))}
-.func bit_between(x, weight) {bit_of(floor(x), weight) + (x - floor(x))*(bit_of(floor(x) + 1, weight) - bit_of(floor(x), weight))}
 vcode code_value 0 0
-bcode9 code9_source 0 v={vdd}*bit_between(v(code_value), 512)
-bcode8 code8_source 0 v={vdd}*bit_between(v(code_value), 256)
-bcode7 code7_source 0 v={vdd}*bit_between(v(code_value), 128)
-bcode6 code6_source 0 v={vdd}*bit_between(v(code_value), 64)
-bcode5 code5_source 0 v={vdd}*bit_between(v(code_value), 32)
-bcode4 code4_source 0 v={vdd}*bit_between(v(code_value), 16)
-bcode3 code3_source 0 v={vdd}*bit_between(v(code_value), 8)
-bcode2 code2_source 0 v={vdd}*bit_between(v(code_value), 4)
-bcode1 code1_source 0 v={vdd}*bit_between(v(code_value), 2)
-bcode0 code0_source 0 v={vdd}*bit_between(v(code_value), 1)
+bcode9 code9_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 512)
+bcode8 code8_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 256)
+bcode7 code7_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 128)
+bcode6 code6_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 64)
+bcode5 code5_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 32)
+bcode4 code4_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 16)
+bcode3 code3_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 8)
+bcode2 code2_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 4)
+bcode1 code1_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 2)
+bcode0 code0_source 0 v={vdd}*bit_of(floor(v(code_value) + 0.5), 1)
 rcode9 code9_source code9 1k
 rcode8 code8_source code8 1k
 rcode7 code7_source code7 1k
@@ -100,18 +100,21 @@ alter vstore_out dc = $stored_out
 alter vstore_dump dc = $stored_dump
 alter rstore_out = 1
 alter rstore_dump = 1
-dc vcode 0 1023 0.5
+* Step whole codes. A sweep in half codes, with the inputs moving linearly between
+* codes, lost its operating point at code 896 in sample 3 at slow_cold, after a
+* point where every input that moved sat near mid-supply.
+dc vcode 0 1023 1
 let ladder_out = i(vsense_out)
 
-* Keep the whole codes and write the transfer
+* Write the transfer
 * A sweep that stopped early writes no transfer, so the measure fails. Codes
 * start flat at -1 A, which no ladder transfer can pass for.
 let points = length(ladder_out)
-if points eq 2047
+if points eq 1024
   let picked = vector(1024)*0 - 1
   let k = 0
   while k lt 1024
-    let picked[k] = ladder_out[2*k]
+    let picked[k] = ladder_out[k]
     let k = k + 1
   end
   let code = vector(1024)
@@ -121,7 +124,7 @@ if points eq 2047
   let full_scale_ua = (ladder_current[1023] - ladder_current[0])*1e6
   print full_scale_ua
 else
-  echo "linearity: the sweep stopped after $&points of 2047 points"
+  echo "linearity: the sweep stopped after $&points of 1024 points"
 end
 .endc
 .end

@@ -81,7 +81,10 @@ xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
 * I_k = 20 uA, so the cascode never starves at code 0
 
 * amplifier and cascode
-xota vt in_sense vt aux gate nbias avdd vss ota
+xota vt in_sense vt aux gate nbias avdd vss ota bias_scale=0.75
+* Three quarters of the OTA's bias branches. At half, the 0.5 um bias NMOS ran so
+* short at slow_cold that in three of eight mismatch samples the folding sources
+* could not feed the pairs, and DUMP sat 65 to 72 mV above vt in auto-zero at code 1023.
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * weak inversion up to 140 uA so the gate stays at 0.22 V or more, well tied to src
 
