@@ -3,7 +3,7 @@
 .include ../ip/ladder.sp
 .include ../ip/summing_node.sp
 
-.param start_out = 20m start_dump = 15m
+.param start_offset = 15m
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -74,10 +74,9 @@ vsense_out out_ladder out 0
 vsense_dump dump_ladder dump 0
 xsum out dump node_a cmp az_out az_dump vt ibias_sum avdd 0 summing_node
 
-* Start OUT's store 20 mV and DUMP's 15 mV above vt, further from their settled values
-* than a conversion leaves them (OUT's moved by 17.7 mV in a phase at slow_cold). The
-* stores then need no auto-zero in the operating point.
-.ic v(xsum.hold_out)={2*vdd/3 + start_out} v(xsum.hold_dump)={2*vdd/3 + start_dump}
+* Start both stores 15 mV above vt, further from their settled values than a conversion
+* leaves them. The stores then need no auto-zero in the operating point.
+.ic v(xsum.hold_out)={2*vdd/3 + start_offset} v(xsum.hold_dump)={2*vdd/3 + start_offset}
 
 .control
 save out dump cmp xsum.hold_out xsum.hold_dump

@@ -92,6 +92,7 @@ Store and switch
 What still limits DUMP
    At code 1023 the termination ties ``dump`` through about 3.5 kohm to the ladder's LSB end, which follows ``out``. While OUT is still settling from its step to code 1023, a current falling from 15 to 0.5 uA flows into ``dump`` during its auto-zero, and the auxiliary loop only partly tracks it. This leaves 0.13 to 0.79 mV of dependence on the previous code at DUMP's store, and about 55 to 69 uV between the terminals at the later strobes. The ``autozero`` residue of DUMP is 156, 108 and 254 uV at typical, slow_cold and fast_hot against 240 uV, and OUT's 39, 1.4 and 7.2 uV.
 
+
 A loop margin
    ``loop_summing`` never opened the A loop. Broken at its OTA input with the V-I converter driving ``node_a``, it had 54.3 degrees at 0.7 V input, where the A cascode carries least. The gate's MOS capacitor went from about 5 to 7 pF, which gives 57.8 degrees or more at the three corners.
 
@@ -125,7 +126,7 @@ Offset current
 Offset over the corners
    With I_s at 132.5 uA the codes were 211, 807, 332, 944, 502, 1023, 671 and 1023 at slow_cold (offset +166 LSB, the two top levels clipped, level error 86.4 LSB, 52b56e2) and 0, 511, 44, 655, 215, 839, 383 and 771 at fast_hot (offset -47 LSB with the 0.13 V level clipped, level error 64.8 LSB). The ratio of I_f to its PMOS master held within 1 % over the corners. The master's current did not, because the NMOS that feeds it had its drain at the PMOS diode's gate, 0.67, 0.51 and 0.84 V at typical, slow_cold and fast_hot, while the NMOS diode that it copies sits at 0.41, 0.46 and 0.36 V. At L = 1 um the master then carried 1.09, 1.02 and 1.14 times the diode current, and I_f moved with it by about 8 uA either way. A DC sweep of ``half`` to the comparator's balance at code 0 (scratch) gave offsets of +8, +161 and -105 LSB, close to ``convert``.
 
-   The master's NMOS now has a cascode whose gate sits one diode above the A OTA's bias diode, so its drain stays near the diode's Vgs, and the master carries 0.97 times the diode current at every corner. The cascode's bias branch and the master feed each other and also rest at zero current, so a weak PMOS pull-up holds the cascode gate off zero. The same sweep first showed I_s moving by 2 % against the diode, because its fingers (6.6 um) were wider than the diode's 4 um. I_s is now seven 4 um fingers, I_f nine fingers of 15.4 um, and the sweep gives +15, -2 and -8 LSB at slow_cold, typical and fast_hot. ``convert`` at fast_hot gives 41, 636, 159, 769, 329, 958, 499 and 888, an offset of -9.9 LSB, a gain error of -0.50 % and a level error of 2.20 LSB (7541e6a). The largest residues are at 0.56 and 0.63 V (-2.2 and -2.1 LSB). At typical the codes are 48, 640, 167, 776, 335, 963, 505 and 895 (offset -2.8 LSB, gain error -0.72 %, level error 1.06 LSB, 0.834 mA). At slow_cold they are 72, 663, 185, 799, 355, 983, 528 and 919 (offset +21.4 LSB, gain error -1.15 %, level error 5.09 LSB). There the residues bow, -5.1 LSB at 0.2 V, -3.8 at 0.3 V and +3.5 at 0.63 V, and OUT and DUMP differ by up to 295 uV at the strobes against 131 uV at typical, so the slow_cold level error now follows the auto-zero residue rather than the offset.
+   The master's NMOS now has a cascode whose gate sits one diode above the A OTA's bias diode, so its drain stays near the diode's Vgs, and the master carries 0.97 times the diode current at every corner. The cascode's gate is fed from the port current (see Bias master with one operating point). The same sweep first showed I_s moving by 2 % against the diode, because its fingers (6.6 um) were wider than the diode's 4 um. I_s is now seven 4 um fingers, I_f nine fingers of 15.4 um, and the sweep gives +15, -2 and -8 LSB at slow_cold, typical and fast_hot. ``convert`` at fast_hot gives 41, 636, 159, 769, 329, 958, 499 and 888, an offset of -9.9 LSB, a gain error of -0.50 % and a level error of 2.20 LSB (7541e6a). The largest residues are at 0.56 and 0.63 V (-2.2 and -2.1 LSB). At typical the codes are 48, 640, 167, 776, 335, 963, 505 and 895 (offset -2.8 LSB, gain error -0.72 %, level error 1.06 LSB, 0.834 mA). At slow_cold they are 72, 663, 185, 799, 355, 983, 528 and 919 (offset +21.4 LSB, gain error -1.15 %, level error 5.09 LSB). There the residues bow, -5.1 LSB at 0.2 V, -3.8 at 0.3 V and +3.5 at 0.63 V, and OUT and DUMP differ by up to 295 uV at the strobes against 131 uV at typical, so the slow_cold level error now follows the auto-zero residue rather than the offset.
 
 Convergence after reset
    With one conversion between reset and the first level, ``convert`` at typical gave a level error of 11.7 LSB, and with four it gives 4.5 LSB, with the levels that come first after reset furthest off. One 83 ns auto-zero phase leaves the store part of the way to its end value, and the store reached by the operating point in reset differs from the one that the short phases reach by about 100 mV. Making the auxiliary input four times stronger (a gain ratio of 4) did not help with one warm-up conversion (45 LSB). A scratch run of ``convert`` at typical with the levels in reverse order (0.67 V first) gave 977, 912, 793, 656, 519, 348, 176 and 59, a level error of 3 LSB, where the same levels in rising order gave 4.5 LSB. The 0.3 V level came out at 348 late in the run and at 344 early in it, so the error followed the number of conversions since reset, not the level. The longer auto-zero phase, the reset at code 0 and the faster auxiliary loop removed that dependence (see Conversion timing and the entries above).
@@ -139,8 +140,17 @@ Held voltage with the bootstrapped switch
 OTA bias current
    The logic's 20 uA put the supply at 0.8502 mA at typical. The OUT and DUMP OTAs' three bias branches carry no signal and were halved at the same current density, which saves 15 uA and moved neither a code nor a phase margin by more than 0.3 degrees (``convert`` and ``loop_summing``). Halving the A OTA's 1 uA branches left no A loop at slow_cold, so that OTA keeps them.
 
+   Halved, the OUT and DUMP branches hang on a 0.5 um wide NMOS, which runs well short of its ratio at slow_cold. In three of eight mismatch samples of ``linearity`` at slow_cold the folding sources of the DUMP OTA then could not feed its pairs in auto-zero at code 1023. The fold nodes fell to 0.39 V, the PMOS cascodes of the fold turned off, and DUMP settled 65 to 72 mV above ``vt``, which gave DNL up to 581 LSB. At three quarters of the bias (0.75 um) the fold nodes sat at 0.85 to 0.88 V in those samples, but ``convert`` at typical gave a level error of 2.056 LSB, as it did with the halved bias and the bias master below. The OUT and DUMP OTAs now keep their whole bias (1 um), for 15 uA more than the halved bias. ``convert`` at typical then gives 1.611 LSB, and ``loop_summing`` gives 55.7, 57.1 and 55.6 degrees at slow_cold, typical and fast_hot.
+
 V-I loop against the real ``node_a``
-   ``loop_vi`` with the summing node's own A loop holding ``node_a`` gave 79.6 and 76.2 degrees at typical and fast_hot, but its operating point did not converge at slow_cold with the cascoded bias master, even with node guesses. The bench holds ``node_a`` with a source at ``avdd`` - 0.2 V again.
+   ``loop_vi`` with the summing node's own A loop holding ``node_a`` gave 79.6 and 76.2 degrees at typical and fast_hot, but its operating point did not converge at slow_cold with the first cascoded bias master, even with node guesses, and the bench held ``node_a`` with an ideal source for a while. With the bias master below, the A loop holds ``node_a`` again, and the bench gives 81.3, 79.6 and 77.0 degrees at slow_cold, typical and fast_hot.
+
+Bias master with one operating point
+   The cascode gate of the bias master (``ncg``) was set by a diode stack fed from a copy of the master that it cascodes, so the two also rested at zero current, and a weak PMOS pull-up held ``ncg`` off zero. On its own that bias had exactly one operating point at every corner (a scratch sweep of ``ncg`` against the current returned to it), but in the whole summing node the Newton iterations did not find it at slow_cold. ``linearity``, ``comparator_noise`` and ``loop_vi`` failed gmin stepping, source stepping and the transient fallback, and ``autozero`` and ``convert`` needed node guesses. The operating point of ``comparator_noise`` at slow_cold converged in 4 s once ``ncg`` was forced to its running level (scratch).
+
+   The stack is now fed from the port current. An NMOS copy of the port diode (1 um by 2.5 um, about 2 uA) feeds its own PMOS diode, and a copy of that diode drives the stack, which also biases the A OTA, so nothing in the bias feeds itself and the pull-up is gone. A 0.4 um wide copy moved its current by a factor of 1.8 over the corners and left the master 1.7 % short at slow_cold, about 20 LSB of offset. With the 1 um copy the master carries 0.970, 0.970 and 0.967 times the diode current at slow_cold, typical and fast_hot, where the pulled-up stack gave 0.969, 0.970 and 0.969, and I_f moves by +0.11, +0.06 and -0.25 uA (scratch operating points of the ``comparator_noise`` circuit), so the offsets of Offset over the corners stay within about 2 LSB. The branch adds about 2 uA and removes the pull-up's 0.4 to 0.7 uA. ``autozero`` no longer guesses the bias nodes, and every bench that holds the summing node now finds its operating point by dynamic gmin stepping at slow_cold. ``autozero`` gives OUT residues of 3.0, 46.9 and 15.9 uV and DUMP residues of 164.4, 243.2 and 376.0 uV at slow_cold, typical and fast_hot.
+
+   With the halved OTA bias, ``convert`` at typical gave 48, 639, 167, 775, 335, 963, 504 and 895, an offset of -2.83 LSB and a level error of 2.056 LSB. The codes at 0.48, 0.56 and 0.4 V were one below those of the pulled-up bias (1.056 LSB), and the cause was not traced beyond the 0.06 uA that I_f moved. With the OTAs' whole bias (see OTA bias current), ``convert`` gives 48, 640, 167, 775, 335, 963, 505 and 895 at typical (offset -2.83 LSB, gain error -0.72 %, level error 1.61 LSB, 0.837 mA) and 64, 659, 182, 796, 352, 983, 521 and 911 at slow_cold (offset +12.9 LSB, gain error -0.28 %, level error 3.93 LSB). OUT and DUMP differ by up to 131 and 297 uV at the strobes.
 
 Time reversal at fast_hot
    At fast_hot ``convert`` prints "time reversal in Icarus Shim VPI" six times, which fails the run although every code is read. Each one falls 0.55 to 0.72 ns after R2 (0.7507, 2.7507, 6.7507, 8.7505, 16.7506 and 18.7507 us), where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejects a time step there after the logic has advanced by 17 to 25 ps. The node that forces the rejection was not found.
@@ -229,6 +239,20 @@ V-I op-amp noise
 What the noise is now
    With the filters in, the largest sources left were the summing node's bias master (``xbias_pd`` 0.43 LSB and ``xbias_pn`` 0.39 LSB at typical, mid-scale), which feeds ``I_f`` and ``I_k`` unfiltered, the V-I op-amp's pair and loads (0.18 to 0.21 LSB each), and at 0101010101 the OUT and DUMP auto-zero input switches (0.24 LSB each).
 
+   Without the filters, ``comparator_noise`` gives 1.57, 1.82 and 1.94 LSB at slow_cold, typical and fast_hot and prints the five largest device shares of each case. It refers each device's output density to the input, weights it with the preamp window as the total is weighted, and checks that the shares add up to the total within 1 %. At mid-scale they are, in rms LSB:
+
+   ================  =========  =======  ========
+   Device            slow_cold  typical  fast_hot
+   ================  =========  =======  ========
+   ``xref.xpcore1``  0.63       0.69     0.68
+   ``xref.xpcore2``  0.61       0.67     0.66
+   ``xref.xncore1``  0.53       0.57     0.55
+   ``xsum.xbias_pd`` 0.42       0.46     0.49
+   ``xsum.xbias_pn`` 0.39       0.40     0.41
+   ================  =========  =======  ========
+
+   At 0101010101 the same five lead, 0.4 to 0.65 LSB each.
+
 Start-up design values
    ``startup`` judged ``I_ref`` against a fixed 120 uA, which is 10.7 % off at slow_cold because the resistor corner moves it (``R_in`` tracks it). The design values are now scaled by a copy of the eight ``R_ref`` units in the bench.
 
@@ -251,4 +275,6 @@ Linearity sweep
 
 The 1024-code sweep in conversion-like frames costs too much for CI. The whole converter simulates at about 60 time points a second of CPU (a 3 us run took 173 s at typical), and the ladder with its summing node at about 1.3 us of circuit time in 34 s (``summing_settle``). A frame of 12 clock cycles serves about ten codes, so 1024 codes take about 205 us of circuit time, that is about 90 minutes a sample at typical and more at slow_cold, and a 64-code slice about 6 minutes. These are estimates from the measured rates, and no frame slice was run.
 
-``linearity`` therefore sweeps the codes in DC. It auto-zeroes OUT at code 0 and DUMP at code 1023 in two operating points, holds each store at the voltage found, and sweeps the code with the summing node in conversion, reading the current that the ladder delivers into ``out``. Between two codes every code input moves linearly, so each point starts from the last. At typical with 8 samples it takes about 2 minutes; at slow_cold one sample takes about 5 minutes, and in the first slow_cold run with 8 samples one sample stopped on a failed operating point and one had not finished after 20 minutes. The sweep leaves out the dynamic effects that the frames would show (charge injection of the stores, the frames after code 1023 against those after code 0, and a skew of the auto-zero edge against the code edge), and those cases stay open.
+``linearity`` therefore sweeps the codes in DC. It auto-zeroes OUT at code 0 and DUMP at code 1023 in two operating points, holds each store at the voltage found, and sweeps the code with the summing node in conversion, reading the current that the ladder delivers into ``out``. Each point starts from the last.
+
+The sweep first moved every code input linearly between codes in half-code steps. At slow_cold it took about 5 minutes a sample and needed gmin stepping at up to 700 of its 2047 points, and sample 3 lost its operating point at code 896. Whole codes alone then failed at 128, 256 and 512, because the solver's last bits on the swept value moved ``floor()`` between two codes during the iterations. The bench now steps whole codes and rounds the swept value before it decodes the bits, and the 8 samples take about 3 minutes at slow_cold with two runs at a time. DNL is 0.23 to 0.98 LSB at slow_cold (0.91 and 0.98 LSB in samples 3 and 6), 0.41 to 0.69 LSB at typical and 1.44 to 2.04 LSB at fast_hot, and INL 0.19 to 0.72, 0.34 to 0.72 and 1.19 to 1.45 LSB. The sweep leaves out the dynamic effects that the frames would show (charge injection of the stores, the frames after code 1023 against those after code 0, and a skew of the auto-zero edge against the code edge), and those cases stay open.

@@ -38,7 +38,8 @@ xbias_cn pcg ibias_sum vss vss sg13_lv_nmos w=1u l=2.5u
 * about 2 uA. A 0.4 um wide copy moved by a factor of 1.8 over the corners.
 xbias_cp pcg pcg avdd avdd sg13_lv_pmos w=1.6u l=1u
 xbias_a ncg pcg avdd avdd sg13_lv_pmos w=1.5u l=1u
-* about 2 uA, as the master's copy and its pull-up gave, so pn_mid and the offset stay put
+* about 2 uA, which holds pn_mid 70 to 80 mV below the diode, so the master carries
+* 0.97 times the diode current at every corner
 xbias_at ncg ncg nbias_a vss sg13_lv_nmos w=0.8u l=0.5u
 * a tenth of xbias_pc at its density, so ncg sets pn_mid near nbias_a
 xbias_ad nbias_a nbias_a vss vss sg13_lv_nmos w=2u l=1u
@@ -81,10 +82,10 @@ xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
 * I_k = 20 uA, so the cascode never starves at code 0
 
 * amplifier and cascode
-xota vt in_sense vt aux gate nbias avdd vss ota bias_scale=0.75
-* Three quarters of the OTA's bias branches. At half, the 0.5 um bias NMOS ran so
-* short at slow_cold that in three of eight mismatch samples the folding sources
-* could not feed the pairs, and DUMP sat 65 to 72 mV above vt in auto-zero at code 1023.
+xota vt in_sense vt aux gate nbias avdd vss ota bias_scale=1
+* Keep the OTA's whole bias. At half, the 0.5 um bias NMOS ran so short at slow_cold
+* that in three of eight mismatch samples the folding sources could not feed the
+* pairs, and DUMP sat 65 to 72 mV above vt in auto-zero at code 1023.
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * weak inversion up to 140 uA so the gate stays at 0.22 V or more, well tied to src
 
