@@ -140,7 +140,7 @@ Held voltage with the bootstrapped switch
 OTA bias current
    The logic's 20 uA put the supply at 0.8502 mA at typical. The OUT and DUMP OTAs' three bias branches carry no signal and were halved at the same current density, which saves 15 uA and moved neither a code nor a phase margin by more than 0.3 degrees (``convert`` and ``loop_summing``). Halving the A OTA's 1 uA branches left no A loop at slow_cold, so that OTA keeps them.
 
-   Halved, the OUT and DUMP branches hang on a 0.5 um wide NMOS, which runs well short of its ratio at slow_cold. In three of eight mismatch samples of ``linearity`` at slow_cold the folding sources of the DUMP OTA then could not feed its pairs in auto-zero at code 1023. The fold nodes fell to 0.39 V, the PMOS cascodes of the fold turned off, and DUMP settled 65 to 72 mV above ``vt``, which gave DNL up to 581 LSB. At three quarters of the bias (0.75 um) the fold nodes sat at 0.85 to 0.88 V in those samples, but ``convert`` at typical gave a level error of 2.056 LSB, as it did with the halved bias and the bias master below. The OUT and DUMP OTAs now keep their whole bias (1 um), for 15 uA more than the halved bias. ``convert`` at typical then gives 1.611 LSB, and ``loop_summing`` gives 55.7, 57.1 and 55.6 degrees at slow_cold, typical and fast_hot.
+   Halved, the OUT and DUMP branches hang on a 0.5 um wide NMOS, which runs well short of its ratio at slow_cold. In three of eight mismatch samples of ``linearity`` at slow_cold the folding sources of the DUMP OTA then could not feed its pairs in auto-zero at code 1023. The fold nodes fell to 0.39 V, the PMOS cascodes of the fold turned off, and DUMP settled 65 to 72 mV above ``vt``, which gave DNL up to 581 LSB. At three quarters of the bias (0.75 um) the fold nodes sat at 0.85 to 0.88 V in those samples, but ``convert`` at typical gave a level error of 2.056 LSB, as it did with the halved bias and the bias master below. The OUT and DUMP OTAs now keep their whole bias (1 um), which raised the supply current at typical from 0.817 to 0.837 mA (``convert``). ``convert`` at typical then gives 1.611 LSB, and ``loop_summing`` gives 55.7, 57.1 and 55.6 degrees at slow_cold, typical and fast_hot.
 
 V-I loop against the real ``node_a``
    ``loop_vi`` with the summing node's own A loop holding ``node_a`` gave 79.6 and 76.2 degrees at typical and fast_hot, but its operating point did not converge at slow_cold with the first cascoded bias master, even with node guesses, and the bench held ``node_a`` with an ideal source for a while. With the bias master below, the A loop holds ``node_a`` again, and the bench gives 81.3, 79.6 and 77.0 degrees at slow_cold, typical and fast_hot.
@@ -148,7 +148,7 @@ V-I loop against the real ``node_a``
 Bias master with one operating point
    The cascode gate of the bias master (``ncg``) was set by a diode stack fed from a copy of the master that it cascodes, so the two also rested at zero current, and a weak PMOS pull-up held ``ncg`` off zero. On its own that bias had exactly one operating point at every corner (a scratch sweep of ``ncg`` against the current returned to it), but in the whole summing node the Newton iterations did not find it at slow_cold. ``linearity``, ``comparator_noise`` and ``loop_vi`` failed gmin stepping, source stepping and the transient fallback, and ``autozero`` and ``convert`` needed node guesses. The operating point of ``comparator_noise`` at slow_cold converged in 4 s once ``ncg`` was forced to its running level (scratch).
 
-   The stack is now fed from the port current. An NMOS copy of the port diode (1 um by 2.5 um, about 2 uA) feeds its own PMOS diode, and a copy of that diode drives the stack, which also biases the A OTA, so nothing in the bias feeds itself and the pull-up is gone. A 0.4 um wide copy moved its current by a factor of 1.8 over the corners and left the master 1.7 % short at slow_cold, about 20 LSB of offset. With the 1 um copy the master carries 0.970, 0.970 and 0.967 times the diode current at slow_cold, typical and fast_hot, where the pulled-up stack gave 0.969, 0.970 and 0.969, and I_f moves by +0.11, +0.06 and -0.25 uA (scratch operating points of the ``comparator_noise`` circuit), so the offsets of Offset over the corners stay within about 2 LSB. The branch adds about 2 uA and removes the pull-up's 0.4 to 0.7 uA. ``autozero`` no longer guesses the bias nodes, and every bench that holds the summing node now finds its operating point by dynamic gmin stepping at slow_cold. ``autozero`` gives OUT residues of 3.0, 46.9 and 15.9 uV and DUMP residues of 164.4, 243.2 and 376.0 uV at slow_cold, typical and fast_hot.
+   The stack is now fed from the port current. An NMOS copy of the port diode (1 um by 2.5 um, about 2 uA) feeds its own PMOS diode, and a copy of that diode drives the stack, which also biases the A OTA, so nothing in the bias feeds itself and the pull-up is gone. A 0.4 um wide copy moved its current by a factor of 1.8 over the corners and left the master 1.7 % short at slow_cold, about 20 LSB of offset. With the 1 um copy the master carries 0.970, 0.970 and 0.967 times the diode current at slow_cold, typical and fast_hot, where the pulled-up stack gave 0.969, 0.970 and 0.969, and I_f moves by +0.11, +0.06 and -0.25 uA (scratch operating points of the ``comparator_noise`` circuit), so the offsets of Offset over the corners stay within about 2 LSB. The branch adds about 2 uA and removes the pull-up's 0.4 to 0.7 uA, and the supply current at typical went from 0.814 to 0.817 mA (``convert``). ``autozero`` no longer guesses the bias nodes, and every bench that holds the summing node now finds its operating point by dynamic gmin stepping at slow_cold. ``autozero`` gives OUT residues of 3.0, 46.9 and 15.9 uV and DUMP residues of 164.4, 243.2 and 376.0 uV at slow_cold, typical and fast_hot.
 
    With the halved OTA bias, ``convert`` at typical gave 48, 639, 167, 775, 335, 963, 504 and 895, an offset of -2.83 LSB and a level error of 2.056 LSB. The codes at 0.48, 0.56 and 0.4 V were one below those of the pulled-up bias (1.056 LSB), and the cause was not traced beyond the 0.06 uA that I_f moved. With the OTAs' whole bias (see OTA bias current), ``convert`` gives 48, 640, 167, 775, 335, 963, 505 and 895 at typical (offset -2.83 LSB, gain error -0.72 %, level error 1.61 LSB, 0.837 mA) and 64, 659, 182, 796, 352, 983, 521 and 911 at slow_cold (offset +12.9 LSB, gain error -0.28 %, level error 3.93 LSB). OUT and DUMP differ by up to 131 and 297 uV at the strobes.
 
