@@ -153,7 +153,7 @@ Bias master with one operating point
    With the halved OTA bias, ``convert`` at typical gave 48, 639, 167, 775, 335, 963, 504 and 895, an offset of -2.83 LSB and a level error of 2.056 LSB. The codes at 0.48, 0.56 and 0.4 V were one below those of the pulled-up bias (1.056 LSB), and the cause was not traced beyond the 0.06 uA that I_f moved. With the OTAs' whole bias (see OTA bias current), ``convert`` gives 48, 640, 167, 775, 335, 963, 505 and 895 at typical (offset -2.83 LSB, gain error -0.72 %, level error 1.61 LSB, 0.837 mA) and 64, 659, 182, 796, 352, 983, 521 and 911 at slow_cold (offset +12.9 LSB, gain error -0.28 %, level error 3.93 LSB). OUT and DUMP differ by up to 131 and 297 uV at the strobes.
 
 Time reversal at fast_hot
-   At fast_hot ``convert`` prints "time reversal in Icarus Shim VPI" six times, which fails the run although every code is read. Each one falls 0.55 to 0.72 ns after R2 (0.7507, 2.7507, 6.7507, 8.7505, 16.7506 and 18.7507 us), where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejects a time step there after the logic has advanced by 17 to 25 ps. The node that forces the rejection was not found.
+   At fast_hot ``convert`` prints "time reversal in Icarus Shim VPI" six times, which fails the run although every code is read. Each one falls 0.55 to 0.72 ns after R2 (0.7507, 2.7507, 6.7507, 8.7505, 16.7506 and 18.7507 us), where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejects a time step there after the logic has advanced by 17 to 25 ps. The node that forces the rejection was not found. With the bias master fed from the port current and the OTAs' whole bias it happens three times (8.7506, 16.7506 and 18.7507 us), and the codes read are 44, 638, 161, 771, 334, 959, 503 and 892, about 1.9 LSB from the line through the end levels.
 
 Comparator
 ----------
