@@ -1,6 +1,6 @@
 * Folded-cascode OTA with auxiliary input
 
-.subckt ota inp inm auxp auxm o nbias avdd vss bias_scale=0.5 tail_scale=1
+.subckt ota inp inm auxp auxm o nbias avdd vss tail_scale=1
 
 * Bias density is 5 uA per um of an l=1u NMOS at nbias, so every current below
 * scales with the reference diode that drives nbias.
@@ -38,21 +38,20 @@ xmir_o mo nd vss vss sg13_lv_nmos w=16u l=4u
 * 16 uA, weak inversion so 0.13 V keeps it saturated and the output reaches 0.24 V
 
 * bias for the PMOS sources
-xbias_n1 vbp nbias vss vss sg13_lv_nmos w={1u*bias_scale} l=1u
-xbias_p1 vbp vbp avdd avdd sg13_lv_pmos w={9.2u*bias_scale} l=2u
-* 2.5 uA at the default bias_scale, same density as the folding sources. The bias
-* lines carry no signal, so half the first cut's 5 uA serves the OUT and DUMP OTAs and
-* pays for the logic's share of the supply. The A OTA, at a fifth of the density, keeps
-* the whole bias (bias_scale=1), because half of its 1 uA left no loop at slow_cold.
+xbias_n1 vbp nbias vss vss sg13_lv_nmos w=1u l=1u
+xbias_p1 vbp vbp avdd avdd sg13_lv_pmos w=9.2u l=2u
+* 5 uA, same density as the folding sources. Half of it saved 15 uA, but at slow_cold
+* the halved bias NMOS ran short, the folding sources starved the pair in three of eight
+* mismatch samples and DUMP sat 70 mV off in auto-zero.
 
 * bias for the PMOS cascodes
-xbias_n2 vbpc nbias vss vss sg13_lv_nmos w={1u*bias_scale} l=1u
-xbias_p2 vbpc vbpc avdd avdd sg13_lv_pmos w={1u*bias_scale} l=3u
-* 2.5 uA, narrow and long so the folding sources keep about 0.2 V
+xbias_n2 vbpc nbias vss vss sg13_lv_nmos w=1u l=1u
+xbias_p2 vbpc vbpc avdd avdd sg13_lv_pmos w=1u l=3u
+* 5 uA, narrow and long so the folding sources keep about 0.2 V
 
 * bias for the NMOS cascodes
-xbias_p3 vbnc vbp avdd avdd sg13_lv_pmos w={9.2u*bias_scale} l=2u
-xbias_n3 vbnc vbnc vss vss sg13_lv_nmos w={3u*bias_scale} l=1u
-* 2.5 uA, sized to leave about 0.15 V on the mirror
+xbias_p3 vbnc vbp avdd avdd sg13_lv_pmos w=9.2u l=2u
+xbias_n3 vbnc vbnc vss vss sg13_lv_nmos w=3u l=1u
+* 5 uA, sized to leave about 0.15 V on the mirror
 
 .ends ota

@@ -59,7 +59,7 @@ xreg_a node_a node_a cmp ref_a nbias_a avdd vss input_cascode
 * Input-side regulated cascode, the A loop
 * sense and src are one net in use, and the loop bench opens them apart.
 .subckt input_cascode sense src drain ref nbias avdd vss
-xota ref sense ref ref gate nbias avdd vss ota bias_scale=1 tail_scale=0.625
+xota ref sense ref ref gate nbias avdd vss ota tail_scale=0.625
 * The tail is cut to 8 uA so that the folding sources can still feed a fully
 * steered pair. With the full 12.8 uA tail the output gave only 0.5 uA at slow_cold,
 * and the gate slewed for 1.8 us after each track phase.
@@ -79,10 +79,7 @@ xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
 * I_k = 20 uA, so the cascode never starves at code 0
 
 * amplifier and cascode
-xota vt in_sense vt aux gate nbias avdd vss ota bias_scale=1
-* Keep the OTA's whole bias. At half, the 0.5 um bias NMOS ran so short at slow_cold
-* that in three of eight mismatch samples the folding sources could not feed the
-* pairs, and DUMP sat 65 to 72 mV above vt in auto-zero at code 1023.
+xota vt in_sense vt aux gate nbias avdd vss ota
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * weak inversion up to 140 uA so the gate stays at 0.22 V or more, well tied to src
 
