@@ -164,6 +164,9 @@ What still limits DUMP
 A loop margin
    ``loop_summing`` never opened the A loop. Broken at its OTA input with the V-I converter driving ``node_a``, it had 54.3 degrees at 0.7 V input, where the A cascode carries least. The gate's MOS capacitor went from about 5 to 7 pF, which gives 57.8 degrees or more at the three corners.
 
+A loop slewing at slow_cold
+   With every operating point converging, ``convert`` at slow_cold gave 3.93 LSB, and a scratch run with ``node_a`` saved showed why. During track ``half`` is emptied, ``I_in`` falls to zero and the A cascode must take the whole ``I_f``. Its gate then moved at about 4 mV a period and ``node_a`` was still 40 to 50 mV from ``ref_a`` at the MSB strobe and 7 mV at the bit-6 strobe, so ``I_f`` drifted through its output resistance during the conversion by a few LSB, more at the high levels. A DC run of the A OTA alone gave only 0.5 uA of output current at slow_cold (2.7 uA at typical), because at a fifth of the OUT OTA's density its folding sources carry less than the tail, and a fully steered pair starves its cascode branch. The tail is now 8 uA instead of 12.8 uA, which gives 2.3 uA at slow_cold at the same supply, and the gate's MOS capacitor went from 7 to 4.4 pF with the lower gm, which keeps the A loop at 62 degrees or more (``loop_summing``, three corners). ``node_a`` now settles within 4 mV by the MSB strobe and fully by the bit-8 strobe, and ``convert`` at slow_cold gave 1.70 LSB (scratch, schematic, before the drawn blocks). Doubling the A OTA's density instead would have given 9 uA at 35 uA more supply.
+
 A reference current
    Quartering the A reference's 10 uA, with 80 kohm and 2 pF, saved 7.5 uA but moved the 0.67 V level up by 3 LSB (level error 2.7 LSB, ``convert``, typical), because ``ref_a`` then recovers from the A OTA's kickback in 160 ns. The 10 uA branch was restored.
 
