@@ -120,13 +120,13 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
    * - 22
      - At fast_hot the offset was -48 LSB, which clipped the 0.13 V level, and the gain error -5.9 %.
      - serious
-     - Not fixed yet. At fast_hot the present converter clips the low level too.
-     - ``convert`` at fast_hot; listed as not met.
+     - The NMOS that feeds the summing node's bias master is cascoded, so the master carries 0.97 times the diode current at every corner, and ``I_s`` is built from fingers of the diode. The offset is +9.8, -3.2 and -7.2 LSB and the gain error +0.04, -0.93 and -0.72 % at slow_cold, typical and fast_hot.
+     - ``convert`` at every corner, which prints the codes of the 0.13 and 0.67 V levels.
    * - 23
      - At slow_cold ``convert`` stopped on its operating point and two ``linearity`` samples gave no figure.
      - serious
-     - Not fixed yet.
-     - Every row at every corner in CI; listed as not met.
+     - The summing node's bias master no longer feeds its own cascode bias, which is taken from the port current, so it has one operating point at every corner. ``linearity`` steps whole codes, because a half-code step let ``floor`` flip on the solver's last bits. The hold node, ``half`` and the two stores still start from ``.ic`` in ``convert``, because the logic leaves them on capacitors with no DC path at the operating point.
+     - Every row at every corner in CI gives its figure.
    * - 24
      - ``hold`` tracked 250 ns from 0.8 V minus the level, not as the converter does; at slow_cold the 34 ns time constant left 2 mV of a step, and ``share`` pulsed for 1 ns at track start.
      - moderate
