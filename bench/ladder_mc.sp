@@ -73,6 +73,14 @@ print inl_lsb
 let dnl_512_lsb = width[511]
 print dnl_512_lsb
 
+* the next major carries, where a change of unit along the ladder would show
+let dnl_256_lsb = width[255]
+print dnl_256_lsb
+let dnl_128_lsb = width[127]
+print dnl_128_lsb
+let dnl_64_lsb = width[63]
+print dnl_64_lsb
+
 * output capacitance at 1 MHz, codes 0, 1111100000 and 1023
 * Each ac run opens a new plot, so every figure is printed where it is made.
 alter vcode dc = 0

@@ -27,19 +27,40 @@ Ladder-alone Monte Carlo
 Gate leakage bends the transfer
    Thin-oxide gate current into the grounded gates grows with unit area, and the low slices leak as much as the high ones while they carry far less current. With the terminals forced, the nominal major-carry DNL was 0.13 LSB at slow_cold, 0.77 LSB at typical and 3.05 LSB at fast_hot (scratch runs). Shorter units (48 um by 2 um) gave 0.13 LSB at typical but match worse. The 4 um units were first kept for the slow_cold DNL row and then halved for settling (see Unit size). At fast_hot each 48 um by 2 um unit draws 6.9 nA, and the DNL and INL rows, now judged at fast_hot too, are not met there.
 
-Gate current against length
-   ``ladder_mc`` now sweeps all 1024 codes with both terminals at ``vt`` and the units' real gates at ``vss``, and prints the current that the gates draw. With the 48 um by 2 um unit it gives 0.19 to 0.97 LSB of DNL in eight samples at slow_cold and 1.36 to 1.93 LSB at fast_hot, INL up to 1.35 LSB. Nominal scratch runs of the same R-2R ladder frame the length (W/L = 24, gates at ``vss``). Velocity saturation bows the transfer at short length (0.36 LSB at 0.5 um, 0.31 at 1 um and 0.07 at 2 um, slow_cold). Gate current bends it at long length, because every unit leaks about the same current while the low slices carry little:
+Limits of the unit length
+   ``ladder_mc`` sweeps all 1024 codes with both terminals at ``vt`` and the units' real gates at ``vss``, and prints the current that the gates draw and the DNL of the major carries into bits 9 to 6. With the 48 um by 2 um unit it gives 0.19 to 0.97 LSB of DNL in eight samples at slow_cold and 1.36 to 1.93 LSB at fast_hot, INL up to 1.35 LSB. Three limits frame the length, each taken from nominal runs of an R-2R ladder of one unit at W/L = 24 (scratch ladders, ``ladder_mc`` without samples and ``summing_settle`` at typical):
 
-   ========  ==============  =====================
-   L (um)    DNL, fast_hot   Gate current a unit
-   ========  ==============  =====================
-   0.5       0.10 LSB        0.48 nA
-   1         0.37 LSB        1.67 nA
-   2         1.60 LSB        6.09 nA
-   3.5       4.91 LSB        18.1 nA
-   ========  ==============  =====================
+   ========  =================  ==============  ==========================  =====================
+   L (um)    Bow, slow_cold     DNL, fast_hot   Largest residue, typical    Gate current a unit
+   ========  =================  ==============  ==========================  =====================
+   0.5       0.36 LSB           0.10 LSB                                    0.48 nA
+   1         0.31 LSB           0.37 LSB        1.58 LSB (bit 9)            1.67 nA
+   1.5                                          1.42 LSB (bit 9)
+   2         0.07 LSB           1.60 LSB        0.76 LSB (bit 8)            6.09 nA
+   3.5                          4.91 LSB                                    18.1 nA
+   ========  =================  ==============  ==========================  =====================
 
-   So gate current wants L below about 1.3 um, while mismatch at slow_cold wants about 2.8 um or more. No unit length of this R-2R ladder meets both. The rows ``dnl`` and ``inl`` stay open.
+   Velocity saturation bows the transfer at short length, and gate current bends it at long length, because every unit leaks about the same current while the low slices carry little. The summing node sets the third limit. Its loops were compensated with the capacitance of the 2 um ladder, and a ladder of shorter units leaves a slow tail after each trial (at 1 um, 2.2 LSB 100 ns after the MSB trial against 0.6 LSB). Ideal capacitors at the ends of the 1 um units that put back the gate capacitance they lost brought the largest residue to 0.84 LSB, so the loss is the capacitance and not the unit's current. Gate current wants L below about 1.3 um, mismatch at slow_cold about 2.8 um or more, and settling a ladder capacitance close to that of the 2 um unit. The rows ``dnl`` and ``inl`` stay open.
+
+Series stacks remove the bow
+   A unit built from n devices of n times the width in series keeps the conductance of one device, and each device sees 1/n of the voltage. Ladders built this way from 0.5 to 1 um devices bowed by 0.003 to 0.04 LSB at slow_cold (``ladder_mc``, nominal), so the short-length floor holds for single devices only.
+
+Graded ladder, not taken
+   Only the current division needs equal units, so the series count can fall toward the LSB end while every unit keeps one conductance. The ladder tried used one 4 um by 0.5 um device, three in parallel for a unit of count 1, with counts 4, 4 and 2 in slices 9, 8 and 7 and count 1 below and in the termination. A unit of count 4 is then 48 devices and 96 um2, the area of the 2 um unit, and a unit of count 1 has a sixteenth of its area and gate current. Because every unit is made of the same device, the ratio holds over the corners and the carries where the count changes show no step: nominal DNL was 0.003 LSB at slow_cold and 0.30 LSB at fast_hot. In eight samples it gave 0.14 to 0.67 LSB of DNL at slow_cold and 0.22 to 0.48 LSB at fast_hot, INL up to 0.52 LSB (``ladder_mc``, scratch). It was not taken because ``summing_settle`` got worse: the largest residue rose to 1.65 LSB at typical and 2.19 LSB at fast_hot, against 0.76 and 0.77 LSB with the present ladder. The graded ladder has under a third of the present capacitance, and at a trial where the count changes, the large switch that opens is not balanced by the smaller one that closes. Ideal capacitors at every unit's ends, about as large as the gate capacitance that the units gave up, gave 0.78 and 0.96 LSB, and with count 4 in slices 9 to 7 as well the worst residue moved to bit 6 (1.26 LSB at fast_hot). The graded ladder needs a summing node compensated for it, or switches of one size in every slice.
+
+Other units tried
+   Every figure is the range over eight samples in ``ladder_mc`` (scratch ladders):
+
+   ===========================================================  ================  ================
+   Unit                                                         DNL, slow_cold    DNL, fast_hot
+   ===========================================================  ================  ================
+   Two 48 um by 1 um in series in slices 9 to 7, 24 um below    0.33 to 1.02 LSB  0.40 to 1.23 LSB
+   The same, each device drawn as four instances                0.18 to 0.60 LSB  0.55 to 1.14 LSB
+   Three in series (216 um2) in slices 9 and 8, 1 um devices    0.18 to 0.57 LSB  0.53 to 1.01 LSB
+   Present unit drawn as four 12 um by 2 um instances           0.11 to 0.50 LSB  1.54 to 2.24 LSB
+   ===========================================================  ================  ================
+
+   The kit draws one length error of 2 nm for each instance, so a unit drawn as more instances matches better, and the layout must then draw exactly those instances. The large units of count 3 draw so much gate current that the MSB carry sat at 0.69 LSB at fast_hot without mismatch. Drawn as four instances, the present unit matched better at slow_cold, but its DNL at fast_hot rose, which was not traced. A ladder whose long units were made of 11.2 um instances and whose short units of 8.4 um instances gave a step of about -0.9 LSB at carry 256 at both corners, so every unit must use one device of one width.
 
 Raised gate bias
    Units with their gates at 0.3 V instead of ``vss`` draw 4.4 times less gate current at fast_hot. The switches' on level must then equal the units' gate within about 0.2 mV (5 mV gave 2.5 to 3 LSB of DNL), and the switch-gate charge of a conversion (8.9 pC, 4.5 uA on average) dumped on that node left 1 to 2 LSB tails in ``summing_settle`` with 1 to 10 kohm of bias impedance. At slow_cold any bias above 0.1 V broke the MSB carry and the budget of ``top``. It was dropped.

@@ -9,6 +9,10 @@
 * fixed 2 nm of length mismatch is 0.1% of a 2 um unit (Hammerschmied, CMOS A/D Converters
 * Using MOSFET-Only R-2R Ladders, sections 2.2 and 2.4). The n-well of every unit is tied
 * to top, and the on-switch gate is at vss like every unit gate.
+* Shorter or graded units leak less gate current at fast_hot, but keep this capacitance:
+* the summing node's loops were compensated with it, and a ladder of 1 um units left
+* 1.6 LSB at the MSB trial. Each unit is one four-finger instance, so it carries one length
+* draw of the kit's mismatch model; the layout draws it as one device.
 
 * slice 9
 xleg9 top vss m9 top sg13_lv_pmos w=48u l=2u ng=4
