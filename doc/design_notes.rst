@@ -46,7 +46,7 @@ Series stacks remove the bow
    A unit built from n devices of n times the width in series keeps the conductance of one device, and each device sees 1/n of the voltage. Ladders built this way from 0.5 to 1 um devices bowed by 0.003 to 0.04 LSB at slow_cold (``ladder_mc``, nominal), so the short-length floor holds for single devices only.
 
 Graded ladder, not taken
-   Only the current division needs equal units, so the series count can fall toward the LSB end while every unit keeps one conductance. The ladder tried used one 4 um by 0.5 um device, three in parallel for a unit of count 1, with counts 4, 4 and 2 in slices 9, 8 and 7 and count 1 below and in the termination. A unit of count 4 is then 48 devices and 96 um2, the area of the 2 um unit, and a unit of count 1 has a sixteenth of its area and gate current. Because every unit is made of the same device, the ratio holds over the corners and the carries where the count changes show no step: nominal DNL was 0.003 LSB at slow_cold and 0.30 LSB at fast_hot. In eight samples it gave 0.14 to 0.67 LSB of DNL at slow_cold and 0.22 to 0.48 LSB at fast_hot, INL up to 0.52 LSB (``ladder_mc``, scratch). It was not taken because ``summing_settle`` got worse: the largest residue rose to 1.65 LSB at typical and 2.19 LSB at fast_hot, against 0.76 and 0.77 LSB with the present ladder. The graded ladder has under a third of the present capacitance, and at a trial where the count changes, the large switch that opens is not balanced by the smaller one that closes. Ideal capacitors at every unit's ends, about as large as the gate capacitance that the units gave up, gave 0.78 and 0.96 LSB, and with count 4 in slices 9 to 7 as well the worst residue moved to bit 6 (1.26 LSB at fast_hot). Switches of count 4 in every slice, with the graded legs and series units, left 1.0 to 1.4 LSB at every trial at fast_hot, because the large switches leak again. The graded ladder needs a summing node compensated for it.
+   Only the current division needs equal units, so the series count can fall toward the LSB end while every unit keeps one conductance. The ladder tried used one 4 um by 0.5 um device, three in parallel for a unit of count 1, with counts 4, 4 and 2 in slices 9, 8 and 7 and count 1 below and in the termination. A unit of count 4 is then 48 devices and 96 um2, the area of the 2 um unit, and a unit of count 1 has a sixteenth of its area and gate current. Because every unit is made of the same device, the ratio holds over the corners and the carries where the count changes show no step: nominal DNL was 0.003 LSB at slow_cold and 0.30 LSB at fast_hot. In eight samples it gave 0.14 to 0.67 LSB of DNL at slow_cold and 0.22 to 0.48 LSB at fast_hot, INL up to 0.52 LSB (``ladder_mc``, scratch). It was not taken because ``summing_settle`` got worse: the largest residue rose to 1.65 LSB at typical and 2.19 LSB at fast_hot, against 0.76 and 0.77 LSB with the present ladder. The graded ladder has under a third of the present capacitance, and at a trial where the count changes, the large switch that opens is not balanced by the smaller one that closes. Ideal capacitors at every unit's ends, about as large as the gate capacitance that the units gave up, gave 0.78 and 0.96 LSB, and with count 4 in slices 9 to 7 as well the worst residue moved to bit 6 (1.26 LSB at fast_hot). Switches of count 4 in every slice, with the graded legs and series units, left 1.0 to 1.4 LSB at every trial at fast_hot. The residues of the low trials, near 1 LSB, point to the gate current of the large switches, which was not checked further. The graded ladder needs a summing node compensated for it.
 
 Other units tried
    Every figure is the range over eight samples in ``ladder_mc`` (scratch ladders):
