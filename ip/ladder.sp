@@ -11,8 +11,9 @@
 * to top, and the on-switch gate is at vss like every unit gate.
 * Shorter or graded units leak less gate current at fast_hot, but keep this capacitance:
 * the summing node's loops were compensated with it, and a ladder of 1 um units left
-* 1.6 LSB at the MSB trial. Each unit is one four-finger instance, so it carries one length
-* draw of the kit's mismatch model; the layout draws it as one device.
+* 1.6 LSB at the MSB trial. Each unit is one four-finger instance, so the schematic
+* carries one length draw of the kit's mismatch model for it, while the extracted
+* layout has one device, and one draw, for each finger.
 
 * slice 9
 xleg9 top vss m9 top sg13_lv_pmos w=48u l=2u ng=4
