@@ -426,7 +426,7 @@ Cascode headroom
 Supply current
 --------------
 
-``d_cosim`` draws nothing from ``dvdd``, so ``convert`` adds 20 uA for the SAR logic to the measured supply current. That is the plan's budget for the logic and stays an estimate until the flow's power report at 6 MHz replaces it. A hand estimate from the kit's typical library gives about 10 uA (45 flip-flops from a Yosys synthesis of the logic at about 26 fJ of clock-pin energy a cycle each, with the clock tree and outputs). The analog blocks draw, in an operating point in reset at typical (scratch): reference 247 uA (120 uA of it into the ladder and 40 uA of bias to the other blocks), summing node 491 uA, V-I converter 53 uA, comparator 35 uA, and the track-and-hold nearly nothing. With the OTA bias branches halved (see OTA bias current) ``convert`` gives 0.814 mA at typical, the logic estimate included (commit a1e2077). A 900 kohm ``vt`` divider (1.3 uA instead of 4 uA) was tried and dropped, because ``vt`` is kicked by the OTA inputs at each full-scale code step and must recover before the auto-zero phase ends.
+``d_cosim`` draws nothing from ``dvdd``, so ``convert`` adds 20 uA for the SAR logic to the measured supply current. That is the plan's budget for the logic and stays an estimate until the flow's power report at 6 MHz replaces it. A hand estimate from the kit's typical library gives about 10 uA (45 flip-flops from a Yosys synthesis of the logic at about 26 fJ of clock-pin energy a cycle each, with the clock tree and outputs). The analog blocks draw, in an operating point in reset at typical (scratch): reference 247 uA (120 uA of it into the ladder and 40 uA of bias to the other blocks), summing node 491 uA, V-I converter 53 uA, comparator 35 uA, and the track-and-hold nearly nothing. With the OTA bias branches halved (see OTA bias current) ``convert`` gave 0.814 mA at typical, the logic estimate included (commit a1e2077). With their whole bias back it gives 0.835 mA (commit 03d6362, drawn ladder and summing node). A 900 kohm ``vt`` divider (1.3 uA instead of 4 uA) was tried and dropped, because ``vt`` is kicked by the OTA inputs at each full-scale code step and must recover before the auto-zero phase ends.
 
 Linearity sweep
 ---------------
