@@ -171,16 +171,16 @@ Settling
 
    The sweep below, all at typical in ``summing_settle`` and ``loop_summing``, chose 2 um units and 6 pF:
 
-   ==============  ===========  =========================  ====================
-   Unit            Compensation Largest residue, bits 9-4  Least phase margin
-   ==============  ===========  =========================  ====================
-   96 um x 4 um    12 pF        9.4 LSB                    63.6 degrees
-   72 um x 3 um    8 pF         1.5 LSB                    61.2 degrees
-   72 um x 3 um    6 pF         2.7 LSB                    53.2 degrees
-   48 um x 2 um    12 pF        7.7 LSB                    not run
-   48 um x 2 um    6 pF         0.22 LSB                   61.2 degrees
-   48 um x 2 um    4 pF         0.57 LSB                   45.0 degrees
-   ==============  ===========  =========================  ====================
+   ==============  ============  =========================  ====================
+   Unit            Compensation  Largest residue, bits 9-4  Least phase margin
+   ==============  ============  =========================  ====================
+   96 um x 4 um    12 pF         9.4 LSB                    63.6 degrees
+   72 um x 3 um    8 pF          1.5 LSB                    61.2 degrees
+   72 um x 3 um    6 pF          2.7 LSB                    53.2 degrees
+   48 um x 2 um    12 pF         7.7 LSB                    not run
+   48 um x 2 um    6 pF          0.22 LSB                   61.2 degrees
+   48 um x 2 um    4 pF          0.57 LSB                   45.0 degrees
+   ==============  ============  =========================  ====================
 
    The 2 um, 6 pF case keeps 57.1 degrees at slow_cold and 58.1 degrees at fast_hot. That bench averaged the last 40 ns of each bit. Over the preamp's whole 83 ns window the first cut leaves 0.97 LSB, and the present summing node 0.69, 0.87 and 0.89 LSB (bit 8) at typical, slow_cold and fast_hot, against 0.5 LSB. This is not met. Slower switch drivers (1 um gate length) made the residue worse (16 LSB at bit 8), because the kick then lands later in the bit.
 
@@ -224,16 +224,16 @@ Floor plan
 Wiring
    Each MOS device has its sources joined by a Metal1 bar below the active area, its drains by a Metal2 strap across it and its gates by a poly bar above it, and each of the three terminals has its own slot for a vertical Metal3 stub. The stubs run to Metal4 tracks in a channel above the row, which faces the ladder, or below it. Each net takes one track, and nets whose stubs do not overlap share a track. Every DUMP net takes the track of its OUT twin, so both halves see the same neighbours. The capacitors reach the upper channel on Metal5, the top plate through a TopMetal1 lead and a TopVia1 at the inner edge of the MIM. ``avdd`` and ``vss`` have a track in both channels, joined beyond the right end of the row. The auto-zero controls run in the lower channel and the store tracks keep 1.7 um to their neighbours (see Couplings onto the stores).
 
-   ==============  =======  ==============================================
-   Port            Layer    Place
-   ==============  =======  ==============================================
-   out, dump       Metal4   outermost tracks of the upper channel, at the
-                            axis between DUMP and OUT
-   avdd, vss       Metal4   upper channel, left end
-   cmp, node_a     Metal4   outermost tracks of the lower channel
-   az_out, az_dump Metal4   lower channel, left end of their tracks
-   vt, ibias_sum   Metal4   lower channel, left end of their tracks
-   ==============  =======  ==============================================
+   ===============  =======  ==============================================
+   Port             Layer    Place
+   ===============  =======  ==============================================
+   out, dump        Metal4   outermost tracks of the upper channel, at the
+                             axis between DUMP and OUT
+   avdd, vss        Metal4   upper channel, left end
+   cmp, node_a      Metal4   outermost tracks of the lower channel
+   az_out, az_dump  Metal4   lower channel, left end of their tracks
+   vt, ibias_sum    Metal4   lower channel, left end of their tracks
+   ===============  =======  ==============================================
 
 Results
    ===============================  ==============================================
@@ -386,3 +386,58 @@ Linearity sweep
 The 1024-code sweep in conversion-like frames costs too much for CI. The whole converter simulates at about 60 time points a second of CPU (a 3 us run took 173 s at typical), and the ladder with its summing node at about 1.3 us of circuit time in 34 s (``summing_settle``). A frame of 12 clock cycles serves about ten codes, so 1024 codes take about 205 us of circuit time, that is about 90 minutes a sample at typical and more at slow_cold, and a 64-code slice about 6 minutes. These are estimates from the measured rates, and no frame slice was run.
 
 ``linearity`` therefore sweeps the codes in DC. It auto-zeroes OUT at code 0 and DUMP at code 1023 in two operating points, holds each store at the voltage found, and sweeps the code with the summing node in conversion, reading the current that the ladder delivers into ``out``. Between two codes every code input moves linearly, so each point starts from the last. At typical with 8 samples it takes about 2 minutes; at slow_cold one sample takes about 5 minutes, and in the first slow_cold run with 8 samples one sample stopped on a failed operating point and one had not finished after 20 minutes. The sweep leaves out the dynamic effects that the frames would show (charge injection of the stores, the frames after code 1023 against those after code 0, and a skew of the auto-zero edge against the code edge), and those cases stay open.
+
+Corner crossings
+----------------
+
+The sign-off corners pair slow transistors with cold and low supply, fast ones with hot and high supply, and each with its own passive corner. The specified range (1.08 to 1.32 V, -20 to 85 C) also allows the crossings below, and each block's shortest bench was run once at each of them. The configuration ``runs/crossings.toml`` holds these corners and the benches, and CI does not read it, so you repeat a run with ``signoff sim runs/crossings.toml BENCH --corner CROSSING``. All runs were made on commit 33f9f3c, which has the blocks of 8b7ffe3, with the drawn ladder and summing node extracted as in sign-off.
+
+==============  =========  ==========  ======  =====================
+Crossing        MOS        Supply      Temp    Resistors, capacitors
+==============  =========  ==========  ======  =====================
+slow_cold_high  ss         1.32 V      -20 C   wcs
+fast_hot_low    ff         1.08 V      85 C    bcs
+typical_wcs     tt         1.2 V       27 C    wcs
+typical_bcs     tt         1.2 V       27 C    bcs
+slow_cold_bcs   ss         1.08 V      -20 C   bcs
+fast_hot_wcs    ff         1.32 V      85 C    wcs
+==============  =========  ==========  ======  =====================
+
+Each figure is judged against its sign-off row. A figure without a row is compared with the same bench at typical, slow_cold and fast_hot on the same commit, given in parentheses in that order.
+
+=======================================  =====================  ==============  ============  ===========  ===========  =============  ============
+Figure                                   Against                slow_cold_high  fast_hot_low  typical_wcs  typical_bcs  slow_cold_bcs  fast_hot_wcs
+=======================================  =====================  ==============  ============  ===========  ===========  =============  ============
+``hold`` acquire_lsb                     0.25 max               0.001           0.006         0.004        0.004        0.005          0.005
+``hold`` held_inl_lsb                    0.5 max                0.066           0.045         0.033        0.039        0.066          0.072
+``hold`` droop_low_lsb                   0.25 max               0.000           0.065         0.015        0.002        0.018          0.116
+``hold`` droop_high_lsb                  0.25 max               0.014           0.041         0.000        0.005        0.014          0.039
+``vi_dc`` vi_inl_lsb                     (0.031, 0.155, 0.132)  0.021           0.070         0.028        0.034        0.196          0.109
+``comparator_decide`` wrong_decisions    0 max                  0               0             0            0            0              0
+``comparator_overload`` wrong_decisions  0 max                  0               0             0            0            0              0
+``comparator_overload`` out_minus_cmp_v  0.1 min                0.251           0.183         0.220        0.217        0.113          0.321
+``comparator_overload`` cmp_min_v        (0.221, 0.276, 0.156)  0.342           0.091         0.222        0.220        0.274          0.158
+``loop_reference`` phase_margin_deg      55 min                 72.8            68.9          72.3         67.2         66.5           75.5
+``loop_reference`` top_rout_kohm         (391, 38.8, 1189)      573             23.5          489          283          11.2           1702
+``startup`` settle_us                    5 max                  0               0             0            0            0              0
+``ladder_dc`` vout_vdump_uv              (84.3, 45.8, 318)      48.1            272           81.9         87.3         50.3           315
+``ladder_dc`` step_512_lsb               (1.145, 0.964, 1.760)  0.963           1.705         1.144        1.145        0.965          1.764
+``autozero`` residue_out_uv              240 max                none            80.3          67.0         81.9         none           38.9
+``autozero`` residue_dump_uv             240 max                none            344           276          264          none           425
+``autozero_wide`` residue_out_uv         240 max                60.2                                                    108
+``autozero_wide`` residue_dump_uv        240 max                432                                                     345
+``sar_cosim`` code_errors                0 max                  0               0             0            0            0              0
+``sar_cosim`` q_to_done_ns               reported               0.80            0.85          0.85         0.76         1.04           0.75
+``loop_vi`` phase_margin_deg             55 min                 81.2            77.2          80.1         78.1         79.2           79.1
+=======================================  =====================  ==============  ============  ===========  ===========  =============  ============
+
+The row ``logic_in_circuit`` (``sar_cosim``) binds at typical alone, and the crossings are run for it only to show that the sequencing holds. ``autozero_wide`` is the ``autozero`` deck started 25 mV from the stores' settled values instead of 15 mV, kept in ``runs/`` beside the configuration. Every row that the blocks meet at the sign-off corners on this commit is also met at every crossing. The two cases below are in ``autozero``, and both are open at the sign-off corners as well.
+
+DUMP's store after one phase
+   DUMP's residue misses 240 uV at every crossing that gives a figure, with 264 to 432 uV. On the same commit ``autozero`` gives 269 uV at typical and 416 uV at fast_hot. The cause is the one described under What still limits DUMP, and no crossing adds another.
+
+No figure at ss
+   At slow_cold_high and slow_cold_bcs, ``autozero`` stops without a figure, because the phase that follows a conversion ending on code 1023 pushes OUT's store 18.0 and 19.1 mV from its settled value, further than the bench's 15 mV start. The bench stops in the same way at slow_cold on this commit (16.8 mV against a 15.3 mV start), although the README's table gives 12.2 uV there for commit a1e2077. From the 25 mV start OUT meets the row with 60.2 and 108 uV. At 1.08 V, though, both stores still move by 0.60 and 0.49 mV in the last 10 ns of a phase at slow_cold_bcs, and by 0.76 and 0.25 mV at slow_cold, against the plan's 10 uV, so the residue there is read from a store that has not settled. At 1.32 V (slow_cold_high) they move by 17 and 101 uV. The cause was not traced, and a cure would not be a small change of one block, so the case stays open.
+
+Figures without a row
+   At fast_hot_low ``cmp`` falls to 0.091 V under the overload, the lowest of all runs (0.156 V at fast_hot), with no wrong decision. The reference's output source for ``I_ref`` has 11.2 kohm of output resistance at slow_cold_bcs, where it carries 128.6 uA with 0.176 V across it, below the 0.2 V of the budget, and 23.5 kohm at fast_hot_low, against 38.8 kohm at slow_cold. The V-I converter's INL is highest at slow_cold_bcs (0.196 LSB). The figures of ``ladder_dc`` lie within those of the three sign-off corners.
