@@ -390,7 +390,7 @@ The 1024-code sweep in conversion-like frames costs too much for CI. The whole c
 Corner crossings
 ----------------
 
-The sign-off corners pair slow transistors with cold and low supply, fast ones with hot and high supply, and each with its own passive corner. The specified range (1.08 to 1.32 V, -20 to 85 C) also allows the crossings below, and each block's shortest bench was run once at each of them. The configuration ``runs/crossings.toml`` holds these corners and the benches, and CI does not read it, so you repeat a run with ``signoff sim runs/crossings.toml BENCH --corner CROSSING``. All runs were made on commit 33f9f3c, which has the blocks of 8b7ffe3, with the drawn ladder and summing node extracted as in sign-off.
+The sign-off corners pair slow transistors with cold and low supply, fast ones with hot and high supply, and each with its own passive corner. The specified range (1.08 to 1.32 V, -20 to 85 C) also allows the crossings below, and each block's shortest bench was run once at each of them. The configuration ``runs/crossings.toml`` holds these corners and the benches, and CI does not read it, so you repeat a run with ``signoff sim runs/crossings.toml BENCH --corner CROSSING``. All runs were made on the blocks and benches of commit 8b7ffe3, with the drawn ladder and summing node extracted as in sign-off.
 
 ==============  =========  ==========  ======  =====================
 Crossing        MOS        Supply      Temp    Resistors, capacitors
