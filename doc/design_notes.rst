@@ -437,7 +437,7 @@ DUMP's store after one phase
    DUMP's residue misses 240 uV at every crossing that gives a figure, with 264 to 432 uV. On the same commit ``autozero`` gives 269 uV at typical and 416 uV at fast_hot. The cause is the one described under What still limits DUMP, and no crossing adds another.
 
 No figure at ss
-   At slow_cold_high and slow_cold_bcs, ``autozero`` stops without a figure, because the phase that follows a conversion ending on code 1023 pushes OUT's store 18.0 and 19.1 mV from its settled value, further than the bench's 15 mV start. The bench stops in the same way at slow_cold on this commit (16.8 mV against a 15.3 mV start), although the README's table gives 12.2 uV there for commit a1e2077. From the 25 mV start OUT meets the row with 60.2 and 108 uV. At 1.08 V, though, both stores still move by 0.60 and 0.49 mV in the last 10 ns of a phase at slow_cold_bcs, and by 0.76 and 0.25 mV at slow_cold, against the plan's 10 uV, so the residue there is read from a store that has not settled. At 1.32 V (slow_cold_high) they move by 17 and 101 uV. The cause was not traced, and a cure would not be a small change of one block, so the case stays open.
+   At slow_cold_high and slow_cold_bcs, ``autozero`` stops without a figure, because the phase that follows a conversion ending on code 1023 pushes OUT's store 18.0 and 19.1 mV from its settled value, further than the bench's 15 mV start. The bench stops in the same way at slow_cold on this commit (16.8 mV against a 15.3 mV start), although the README's table gives 12.2 uV there for commit a1e2077. From the 25 mV start OUT meets the row with 60.2 and 108 uV. At 1.08 V, though, both stores still move by 0.60 and 0.49 mV in the last 10 ns of a phase at slow_cold_bcs, and by 0.76 and 0.25 mV at slow_cold, against the plan's 10 uV, so the residue there is read from a store that has not settled. At 1.32 V (slow_cold_high) they move by 17 and 101 uV. A scratch run of ``autozero_wide`` at slow_cold_bcs with the cascode gates saved shows the cause. The step from code 1023 to 0 at R0 pulls ``out`` 97 mV below ``vt`` and pushes ``dump`` 58 mV above it, and at F0, 78 ns later, ``out`` is still 13 mV low and ``dump`` 30 mV high. OUT's store is then switched onto a terminal that is still recovering, follows it to 18 mV above its settled value 70 ns into the phase, and is still falling at F1. The main loops at ss and 1.08 V are too slow to absorb a full-scale code step before F0, which the timing assumes. A cure needs a faster main loop or a later phase, which is not a small change of one block, so the case stays open.
 
 Figures without a row
    At fast_hot_low ``cmp`` falls to 0.091 V under the overload, the lowest of all runs (0.156 V at fast_hot), with no wrong decision. The reference's output source for ``I_ref`` has 11.2 kohm of output resistance at slow_cold_bcs, where it carries 128.6 uA with 0.176 V across it, below the 0.2 V of the budget, and 23.5 kohm at fast_hot_low, against 38.8 kohm at slow_cold. The V-I converter's INL is highest at slow_cold_bcs (0.196 LSB). The figures of ``ladder_dc`` lie within those of the three sign-off corners.
