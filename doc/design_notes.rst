@@ -399,15 +399,15 @@ What the noise is now
 
    Without the filters, ``comparator_noise`` gives 1.57, 1.82 and 1.94 LSB at slow_cold, typical and fast_hot and prints the five largest device shares of each case. It refers each device's output density to the input, weights it with the preamp window as the total is weighted, and checks that the shares add up to the total within 1 %. At mid-scale they are, in rms LSB:
 
-   ================  =========  =======  ========
-   Device            slow_cold  typical  fast_hot
-   ================  =========  =======  ========
-   ``xref.xpcore1``  0.63       0.69     0.68
-   ``xref.xpcore2``  0.61       0.67     0.66
-   ``xref.xncore1``  0.53       0.57     0.55
-   ``xsum.xbias_pd`` 0.42       0.46     0.49
-   ``xsum.xbias_pn`` 0.39       0.40     0.41
-   ================  =========  =======  ========
+   =================  =========  =======  ========
+   Device             slow_cold  typical  fast_hot
+   =================  =========  =======  ========
+   ``xref.xpcore1``   0.63       0.69     0.68
+   ``xref.xpcore2``   0.61       0.67     0.66
+   ``xref.xncore1``   0.53       0.57     0.55
+   ``xsum.xbias_pd``  0.42       0.46     0.49
+   ``xsum.xbias_pn``  0.39       0.40     0.41
+   =================  =========  =======  ========
 
    At 0101010101 the same five lead, 0.4 to 0.65 LSB each.
 
