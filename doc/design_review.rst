@@ -145,8 +145,8 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
    * - 27
      - The 2 um ladder unit gave 0.975 LSB of DNL in one of eight samples at slow_cold.
      - serious
-     - Not fixed yet.
-     - ``ladder_mc`` and ``linearity`` at slow_cold; listed.
+     - The unit stays 48 um by 2 um, because every smaller or graded unit left the summing node a slow tail after each trial (design notes, Limits of the unit length and Graded ladder, not taken). The drawn ladder's extracted netlist carries one mismatch draw for each finger, and gives 0.07 to 0.58 LSB at slow_cold, where the schematic's one draw a unit gives up to 1.16 LSB.
+     - ``ladder_alone`` with 8 samples at every corner (drawn ladder); ``linearity`` at slow_cold on the extracted core.
    * - 28
      - The emptying switch leaked most with 0.35 V on ``half``, about 0.6 LSB over a conversion at fast_hot.
      - moderate
@@ -190,8 +190,8 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
    * - 36
      - At fast_hot the ladder's gate current (6.9 nA a unit) gave 1.42 to 2.12 LSB of DNL in all eight samples.
      - serious
-     - Not fixed yet. The DNL and INL rows are judged at fast_hot too.
-     - ``linearity`` and ``ladder_mc`` at slow_cold and fast_hot; listed.
+     - Not fixed. A graded ladder built from one 4 um by 0.5 um device, with long series stacks in the high slices and single units below, gives 0.14 to 0.67 LSB at slow_cold and 0.22 to 0.48 LSB at fast_hot in ``ladder_mc``, but 1.65 and 2.19 LSB of settling residue at typical and fast_hot, because the summing node was compensated for the present ladder's capacitance. It waits for a summing node compensated for the smaller ladder. Shorter units, a raised gate bias and a segmented ladder were tried before (design notes, Ladder).
+     - ``linearity``, ``ladder_mc`` and ``ladder_alone`` at slow_cold and fast_hot; listed.
 
 The first whole converter was then reviewed from its netlists, benches and logic and from runs of ``convert`` and ``comparator_noise`` at the landed commit (rows 18 to 29). A review of the fixes added rows 30 to 35, and row 36 was found while the figures were checked at fast_hot. Rows marked "not fixed yet" stand in ``signoff/pending``.
 

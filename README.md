@@ -56,7 +56,7 @@ Offset and gain error are untrimmed and reported, not bound. Every figure is fro
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator and a C++ compiler (the converter's benches run the SAR logic in `d_cosim` as a Verilator model), Icarus Verilog, `tclsh` with `tcltest`, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator and a C++ compiler (the converter's benches run the SAR logic in `d_cosim` as a Verilator model), Icarus Verilog, KLayout with its Python (the layout scripts), Python 3, `tclsh` with `tcltest`, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off.
 
 Run a conversion of eight DC levels at the typical corner (this also builds the logic):
 
@@ -99,14 +99,33 @@ The comparator's strobe stays high from R0 to F2, which holds its preamp in rese
 
 Reset holds code 0 with both auto-zero switches closed, so OUT sits at its own auto-zero code and DUMP's store stays near its running value. The release of `rst_n` is synchronised to `clk` and acts as an R0. The first four conversions after it, two of each parity, settle the auto-zero stores with `eoc` low, so the first `eoc` reports the fifth conversion.
 
+## Layout
+
+The ladder and its summing node are drawn by two short KLayout scripts from the kit's parameterised cells. Each script reads the device sizes from the block's schematic, and `make` writes the GDS into `build/gds/`. Only the images below are committed.
+
+| Block | Script | Size | DRC | LVS |
+|---|---|---|---|---|
+| Ladder | `layout/ladder.py` | 507.2 um by 85.9 um, 43,563 um2 | no violation | match |
+| Summing node | `layout/summing_node.py` | 811.1 um by 113.6 um, 92,154 um2 | no violation | match |
+
+The ladder is one-dimensional common-centroid: every unit is split into two halves mirrored about the MSB slice at the centre, with the lower slices outwards, the termination and two dummies at each end. Each path from a switch to `out` or `dump` is widened to 10 ohm and each link between ladder nodes to 5 ohm. The summing node stands in one row, with DUMP drawn as the mirror image of OUT, `out` and `dump` facing the ladder and `cmp` and `node_a` on the far side.
+
+![Ladder layout](doc/ladder_layout.png)
+
+![Summing node layout](doc/summing_node_layout.png)
+
+The drawn blocks are signed off on their own by `signoff/ladder.toml` and `signoff/summing_node.toml`, and the converter's benches simulate their extracted netlists. Magic extracts one device for each finger, so the extracted ladder carries one mismatch draw a finger where the schematic carries one a unit.
+
 ## Files
 
 | Folder | What it holds |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and the top `katladdersar.sp` |
-| `rtl/` | The SAR logic in SystemVerilog |
+| `rtl/` | The SAR logic in SystemVerilog, and its wrapper for Verilator |
+| `layout/` | The layout scripts of the ladder and the summing node |
 | `bench/` | ngspice testbenches, one for each sign-off row and one or more for each block |
 | `meas/` | Level error, DNL and INL measurement in Tcl |
-| `tests/` | tcltest cases of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the open rows |
-| `doc/` | Design notes and the design review |
+| `tests/` | tcltest cases of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations, the locked limits and the open rows |
+| `runs/` | A configuration of the corner crossings, run by hand and not in CI |
+| `doc/` | Design notes, the design review and the layout images |
