@@ -15,44 +15,41 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 ## Results
 
-Each figure names the bench, the corner and the commit of the run that made it. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
+Each figure names its bench and corner. Every figure below comes from the sign-off run of commit 03d6362 on a clean clone. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
-| Row | Limit | Figure (typical, slow_cold, fast_hot) | Run | Status |
-|---|---|---|---|---|
-| Level error of eight DC levels, typical | 2 LSB | 1.056 LSB | `convert`, a1e2077 | met |
-| Level error at every corner | 2 LSB | 1.056, 5.09 LSB, no figure (d_cosim reports a time reversal) | `convert`, a1e2077 | not met |
-| Supply current, typical | 0.85 mA | 0.814 mA, with 20 uA estimated for the logic | `convert`, a1e2077 | met |
-| Offset, gain error (not bound) | | -2.8 LSB and -0.72 %, +21.4 LSB and -1.15 % | `convert`, a1e2077 | reported |
-| Least q to done margin | | 0.80, 1.16, 0.67 ns | `convert`, a1e2077 | reported |
-| DNL, 8 samples, slow_cold and fast_hot | 0.9 LSB | no figure at slow_cold (operating point), 1.61 to 2.29 LSB at fast_hot | `linearity`, a1e2077 | not met |
-| INL, 8 samples, slow_cold and fast_hot | 1.5 LSB | no figure at slow_cold (operating point), 1.17 to 1.77 LSB at fast_hot | `linearity`, a1e2077 | not met |
-| Summing-node phase margin | 55 deg | 57.2, 55.9, 55.4 deg | `loop_summing`, a1e2077 | met |
-| V-I phase margin | 55 deg | 63.2, 71.7, 55.9 deg | `loop_vi`, a1e2077 | met |
-| Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference`, a1e2077 | met |
-| Start-up after a 10 us ramp | 5 us | 0, 0, 0 us | `startup`, a1e2077 | met |
-| Comparator noise, estimate from .noise | 0.25 LSB | 1.82 LSB, no figure (operating point), 1.95 LSB | `comparator_noise`, a1e2077 | not met |
-| SNDR on the model | 54 dB | no model yet | | not built |
-| Model INL against the transistors | 0.3 LSB | no model yet | | not built |
-| Logic bench, flow slack and routing | 0 | not built | | not built |
+| Row | Limit | typical, slow_cold, fast_hot | Bench | View | Status |
+|---|---|---|---|---|---|
+| Level error of eight DC levels | 2 LSB | 1.63, 1.70, 3.61 LSB | `convert` | extracted core | met at typical and slow_cold, not at fast_hot |
+| Supply current, typical | 0.85 mA | 0.835 mA, with 20 uA estimated for the logic | `convert` | extracted core | met |
+| Offset, gain error (not bound) | | -3.2 LSB and -0.93 %, +9.8 LSB and +0.04 %, -7.2 LSB and -0.72 % | `convert` | extracted core | reported |
+| DNL, 8 samples | 0.9 LSB | 0.16 to 0.53 LSB at slow_cold, 1.67 to 2.14 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
+| INL, 8 samples | 1.5 LSB | 0.24 to 0.35 LSB at slow_cold, 1.13 to 1.52 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
+| DNL of the drawn ladder alone, 8 samples | 0.9 LSB | 0.25 to 0.71, 0.07 to 0.58, 1.58 to 1.96 LSB | `ladder_alone` | extracted | not met at fast_hot |
+| Summing-node phase margin | 55 deg | 57.0, 55.6, 55.6 deg | `loop_summing` | schematic cascodes | met |
+| Summing-node phase margin, drawn block | 55 deg | 56.4, 55.1, 56.6 deg | `summing_alone` | extracted | met |
+| V-I phase margin | 55 deg | 79.0, 81.5, 75.0 deg | `loop_vi` | schematic | met |
+| Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference` | schematic | met |
+| Start-up after a 10 us ramp | 5 us | 0, 0, 0 us | `startup` | schematic | met |
+| Comparator noise, estimate from .noise | 0.25 LSB | 1.82, 1.69, 1.94 LSB | `comparator_noise` | extracted core | not met |
+| SNDR on the model, model INL, logic bench and flow | | not built | | | open |
 
 The project's own rows keep the cases of the design review on their block benches:
 
-| Row | Limit | Figure (typical, slow_cold, fast_hot) | Run | Status |
+| Row | Limit | typical, slow_cold, fast_hot | Bench | Status |
 |---|---|---|---|---|
-| OUT store after one auto-zero phase | 240 uV | 45.4, 12.2, 10.5 uV | `autozero`, a1e2077 | met |
-| DUMP store after one auto-zero phase | 240 uV | 254.4, 232.4, 374.5 uV | `autozero`, a1e2077 | not met |
-| OUT minus DUMP at the strobes | 30 uV | 137, 1121 uV, no figure | `convert`, a1e2077 | not met |
-| MSB decisions after the forced-code overload | 0 wrong | 0, 0, 0 | `comparator_overload`, a1e2077 | met |
-| `cmp` below `vt` while clamped | 0.1 V | 0.218, 0.116, 0.318 V | `comparator_overload`, a1e2077 | met |
-| Decisions at 0.5 LSB and beyond | 0 wrong | 0, 0, 0 | `comparator_decide`, a1e2077 | met |
-| Worst acquisition, 0.7 V after 0.1 V | 0.25 LSB | 0.004, 0.005, 0.005 LSB | `hold`, a1e2077 | met |
-| Held error from a line | 0.5 LSB | 0.033, 0.068, 0.070 LSB | `hold`, a1e2077 | met |
-| Droop over a conversion at 0.1 V and 0.7 V | 0.25 LSB | 0.006 and 0.002, 0.010 and 0.008, 0.092 and 0.040 LSB | `hold`, a1e2077 | met |
-| Logic in d_cosim with the comparator, typical | 0 codes off | 0 | `sar_cosim`, a1e2077 | met |
+| OUT store after one auto-zero phase | 240 uV | 81.0, 35.4, 64.6 uV | `autozero` | met |
+| DUMP store after one auto-zero phase | 240 uV | 259.3, 190.9, 413.7 uV | `autozero` | not met |
+| OUT minus DUMP at the strobes | 30 uV | 127, 316, 379 uV | `convert` | not met |
+| Least `out` - `cmp` in conversion | | 0.120, 0.063, 0.148 V | `convert` | reported |
+| MSB decisions after the forced-code overload | 0 wrong | 0, 0, 0 | `comparator_overload` | met |
+| `cmp` below `vt` while clamped | 0.1 V | 0.218, 0.116, 0.318 V | `comparator_overload` | met |
+| Decisions at 0.5 LSB and beyond | 0 wrong | 0, 0, 0 | `comparator_decide` | met |
+| Worst acquisition, 0.7 V after 0.1 V | 0.25 LSB | 0.004, 0.005, 0.005 LSB | `hold` | met |
+| Held error from a line | 0.5 LSB | 0.033, 0.068, 0.070 LSB | `hold` | met |
+| Droop at 0.1 V and 0.7 V | 0.25 LSB | 0.006 and 0.002, 0.010 and 0.008, 0.092 and 0.040 LSB | `hold` | met |
+| Logic in d_cosim with the comparator, typical | 0 codes off | 0 | `sar_cosim` | met |
 
-A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner.
-
-Offset and gain error are untrimmed and reported, not bound. Every figure is from the schematic with estimated wire loads, and no block is drawn yet. The supply figure adds 20 uA for the SAR logic, the plan's budget, because the logic runs in `d_cosim` and draws nothing from `dvdd`; the flow's power report will replace that estimate. The rows that are not met are listed, each with its reason, in `signoff/pending`, which CI prints. The design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes.
+A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner. Offset and gain error are untrimmed and reported, not bound. The supply figure adds 20 uA for the SAR logic, the plan's budget, because the logic runs in `d_cosim` and draws nothing from `dvdd`. The rows that are not met are listed with their reasons in `signoff/pending`, which CI prints, and the design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes. The CI run took 25 minutes on 8 cores.
 
 ## Getting started
 
