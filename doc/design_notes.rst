@@ -189,7 +189,24 @@ A loop slewing at slow_cold
    With every operating point converging, ``convert`` at slow_cold gave 3.93 LSB, and a scratch run with ``node_a`` saved showed why. During track ``half`` is emptied, ``I_in`` falls to zero and the A cascode must take the whole ``I_f``. Its gate then moved at about 4 mV a period and ``node_a`` was still 40 to 50 mV from ``ref_a`` at the MSB strobe and 7 mV at the bit-6 strobe, so ``I_f`` drifted through its output resistance during the conversion by a few LSB, more at the high levels. A DC run of the A OTA alone gave only 0.5 uA of output current at slow_cold (2.7 uA at typical), because at a fifth of the OUT OTA's density its folding sources carry less than the tail, and a fully steered pair starves its cascode branch. The tail is now 8 uA instead of 12.8 uA, which gives 2.3 uA at slow_cold at the same supply, and the gate's MOS capacitor went from 7 to 4.4 pF with the lower gm, which keeps the A loop at 62 degrees or more (``loop_summing``, three corners). ``node_a`` now settles within 4 mV by the MSB strobe and fully by the bit-8 strobe, and ``convert`` at slow_cold gave 1.70 LSB (scratch, schematic, before the drawn blocks). Doubling the A OTA's density instead would have given 9 uA at 35 uA more supply.
 
 Level error at fast_hot
-   ``convert`` at fast_hot gives 44, 636, 160, 769, 332, 959, 500 and 889 on the extracted ladder and summing node and the same eight codes on their schematics (commit a174552), a level error of 3.61 LSB. Against the line through the 0.13 V and 0.67 V codes the levels sit at -2.61 (0.2 V), -0.06, -1.50, -1.06, -3.61 (0.56 V) and -2.22 LSB (0.63 V). The static transfer of ``linearity`` at fast_hot, averaged over its eight samples and taken against the same two codes, accounts for -0.18, -0.15, +0.09, -0.11, -1.01 and 0.00 LSB there, so the conversion itself adds 1.6 to 2.6 LSB at 0.2, 0.4, 0.56 and 0.63 V, 0.95 LSB at 0.48 V and 0.1 LSB at 0.3 V, not the ladder's gate current. OUT and DUMP differ by up to 379 uV at the strobes, most at the MSB strobe of the high levels, which is about 0.8 LSB on an arm of 2.15 kohm. With the A OTA's whole tail (``tail_scale`` of 1) and the gate's MOS capacitor back at about 7 pF (128 um by 5 um), the codes became 44, 638, 161, 771, 334, 959, 503 and 892 and the level error 1.94 LSB (scratch, schematic, fast_hot), so the A loop set as it is for slow_cold costs fast_hot about 1.7 LSB. That is the arrangement that slewed for 1.8 us at slow_cold (see A loop slewing at slow_cold), so the A OTA needs more output current at slow_cold with the whole gm at fast_hot, for example a higher current density in its folding sources, rather than a smaller tail. The same A loop at slow_cold gave 64, 659, 182, 796, 352, 983, 521 and 911, a level error of 3.93 LSB (scratch, schematic), as before. With the converter as it is and the bit clock halved to 3 MHz, fast_hot gave 42, 635, 160, 770, 330, 957, 500 and 890, a level error of 0.78 LSB and 214 uV between the terminals (scratch, extracted, ``convert`` with its clock changed), so what is missing at 6 MHz is settling. Between the two, a tail of 0.8 of the whole and a 104 um by 5 um gate capacitor gave 1.61 LSB at fast_hot (44, 636, 161, 771, 332, 959, 502, 892) and 1.70 LSB at slow_cold (61, 657, 180, 795, 352, 983, 521, 913) on the schematics (scratch). Its A-loop margin, typical and the drawn block have not been run, so it is not in the design yet.
+   ``convert`` at fast_hot gave 44, 636, 160, 769, 332, 959, 500 and 889 on the extracted ladder and summing node and the same eight codes on their schematics (commit a174552), a level error of 3.61 LSB. Against the line through the 0.13 V and 0.67 V codes the levels sat at -2.61 (0.2 V), -0.06, -1.50, -1.06, -3.61 (0.56 V) and -2.22 LSB (0.63 V). The static transfer of ``linearity`` at fast_hot, averaged over its eight samples and taken against the same two codes, accounts for -0.18, -0.15, +0.09, -0.11, -1.01 and 0.00 LSB there, so the conversion itself added 1.6 to 2.6 LSB, not the ladder's gate current. With the converter unchanged and the bit clock halved to 3 MHz, fast_hot gave a level error of 0.78 LSB (scratch, extracted), so what was missing at 6 MHz was settling. With the A OTA's whole tail and about 7 pF on the gate, fast_hot gave 1.94 LSB but slow_cold 3.93 LSB, because the A loop then slews for 1.8 us after each track phase (see A loop slewing at slow_cold).
+
+   The A OTA's tail and its gate capacitor were then scaled together, so the loop's crossing stays where it was and only the current that slews the gate changes. Every run below is ``convert`` on the extracted ladder and summing node, in scratch copies of commit 92364c2 with the change (the last row also on main):
+
+   ==========  ==============  ===========  ===========  ===========
+   Tail        Gate MOS cap    typical      slow_cold    fast_hot
+   ==========  ==============  ===========  ===========  ===========
+   0.625       80 um x 5 um    1.63 LSB     1.70 LSB     3.61 LSB
+   0.65        84 um x 5 um    2.06 LSB     not run      not run
+   0.7         88 um x 5 um    2.06 LSB     1.70 LSB     2.61 LSB
+   0.7         80 um x 5 um    2.06 LSB     not run      not run
+   0.75        96 um x 5 um    2.06 LSB     1.70 LSB     1.61 LSB
+   0.8         104 um x 5 um   2.06 LSB     1.70 LSB     1.61 LSB
+   0.8         128 um x 5 um   2.06 LSB     not run      not run
+   0.9         117 um x 5 um   1.06 LSB     1.70 LSB     1.61 LSB
+   ==========  ==============  ===========  ===========  ===========
+
+   Doubling the A reference's capacitor to 2 pF with a tail of 0.8 left typical at 2.06 LSB. At typical every miss is the 0.48 V level at 639, where the line through the end codes gives 641.1, so that level sits near a code transition. With a tail of 0.8 and the bit clock halved to 3 MHz, typical gave 47, 640, 166, 776, 335, 963, 505 and 895, a level error of 0.70 LSB (scratch), so the rest of the error at 6 MHz is settling too, and the 1.63 LSB of the first row owed about one code to the A loop's drift. The A OTA now has a tail of 0.9 (11.5 uA) and a 117 um by 5 um gate capacitor (about 6.4 pF). ``convert`` gives 48, 640, 167, 776, 335, 963, 505 and 895 at typical (1.06 LSB, offset -2.83 LSB, gain error -0.72 %, 0.838 mA), 61, 657, 182, 795, 352, 983, 521 and 913 at slow_cold (1.70 LSB, offset +9.78 LSB, gain error +0.04 %) and 44, 638, 161, 771, 332, 959, 502 and 892 at fast_hot (1.61 LSB, offset -6.83 LSB, gain error -0.72 %). The A loop keeps 63.7, 67.5 and 61.3 degrees at 0.7 V input in ``loop_summing`` and 62.7, 68.8 and 59.8 degrees in ``summing_alone`` at typical, slow_cold and fast_hot. The margin at typical is one code at 0.48 V, and it grows only with faster settling of the summing node.
 
 A reference current
    Quartering the A reference's 10 uA, with 80 kohm and 2 pF, saved 7.5 uA but moved the 0.67 V level up by 3 LSB (level error 2.7 LSB, ``convert``, typical), because ``ref_a`` then recovers from the A OTA's kickback in 160 ns. The 10 uA branch was restored.

@@ -59,14 +59,15 @@ xreg_a node_a node_a cmp ref_a nbias_a avdd vss input_cascode
 * Input-side regulated cascode, the A loop
 * sense and src are one net in use, and the loop bench opens them apart.
 .subckt input_cascode sense src drain ref nbias avdd vss
-xota ref sense ref ref gate nbias avdd vss ota tail_scale=0.625
-* The tail is cut to 8 uA so that the folding sources can still feed a fully
+xota ref sense ref ref gate nbias avdd vss ota tail_scale=0.9
+* The tail is cut to 11.5 uA so that the folding sources can still feed a fully
 * steered pair. With the full 12.8 uA tail the output gave only 0.5 uA at slow_cold,
-* and the gate slewed for 1.8 us after each track phase.
+* and the gate slewed for 1.8 us after each track phase. At 8 uA the loop was too
+* slow at fast_hot, where node_a moved I_f by up to 2 LSB within a conversion.
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * carries I_f - I_in, 20 to 140 uA, the same device as the OUT cascode
-xcomp avdd gate avdd avdd sg13_lv_pmos w=80u l=5u ng=8
-* MOS capacitor on the gate, about 4.4 pF, scaled with the OTA's gm, 62 degrees or more
+xcomp avdd gate avdd avdd sg13_lv_pmos w=117u l=5u ng=8
+* MOS capacitor on the gate, about 6.4 pF, scaled with the OTA's gm for the same crossing
 .ends input_cascode
 
 * Regulated cascode, auto-zeroed through the auxiliary input with the loop closed
