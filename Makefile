@@ -53,3 +53,9 @@ clean:
 	rm -rf build
 
 .PHONY: all ladder_image summing_node_image test convert signoff clean
+
+# Run the SAR logic through the stock flow into build/flow
+flow:
+	python3 flow/run_flow.py
+
+.PHONY: flow

@@ -511,3 +511,32 @@ No figure at ss
 
 Figures without a row
    At fast_hot_low ``cmp`` falls to 0.091 V under the overload, the lowest of all runs (0.156 V at fast_hot), with no wrong decision. The reference's output source for ``I_ref`` has 11.2 kohm of output resistance at slow_cold_bcs, where it carries 128.6 uA with 0.176 V across it, below the 0.2 V of the budget, and 23.5 kohm at fast_hot_low, against 38.8 kohm at slow_cold. The V-I converter's INL is highest at slow_cold_bcs (0.196 LSB). The figures of ``ladder_dc`` lie within those of the three sign-off corners.
+
+Real-number model
+-----------------
+
+The model (``model/analog_model.sv``) stands for the track-and-hold, the V-I converter, the ladder with its summing node and the comparator, and the SAR logic of ``rtl/sar.sv`` runs around it in Icarus. The benches ``model`` and ``agreement`` (``bench/model/run.sh``) first run the block decks of ``linearity``, ``comparator_noise``, ``summing_settle`` and ``vi_dc`` on the netlists of their corner (the extracted ladder and summing node), a comparator deck for the threshold with and without a mismatch draw (seed 1), and an AC deck on the hold and sharing capacitors taken from the track-and-hold's netlist. ``model/parameters.tcl`` turns these runs into the parameter file, and the model then converts a coherent sine of 409 cycles in 4096 samples at -1 dBFS of its own range. ``meas/sndr.tcl`` takes SNDR, ENOB, SFDR and THD from the record.
+
+=====================  ==========================================================
+Parameter              Taken from
+=====================  ==========================================================
+ladder weights         least-squares fit of bits 9 to 0 to the ``linearity``
+                       transfer, through its end codes
+terminal term          the same fit, a current in the number of ones times
+                       code/1023
+r_half                 the slope of ``vi_dc``
+i_off                  the held voltage that balances the comparator at code 0
+                       in the ``comparator_noise`` circuit
+comparator noise       ``comparator_noise``, the larger of its two codes, an
+                       estimate from .noise
+comparator offset      the threshold of one mismatch draw against the nominal
+residues, bits 9 to 4  each ``summing_settle`` window against the settled
+                       transfer at that code; bits 3 to 0 are not run and
+                       carry none
+c_hold, c_share        AC on the track-and-hold's two cap_cmim
+=====================  ==========================================================
+
+The first run (scratch, tail 0.9 of the A OTA, commit 17c8bd2 with the model added) gave an SNDR of 46.67, 47.42 and 46.17 dB at typical, slow_cold and fast_hot (ENOB 7.46, 7.58 and 7.38 bits), set by the comparator-input noise of 1.83, 1.66 and 1.95 LSB. With the designed parameters and no comparator noise the same bench gives 59.49 dB, which is the quantisation and the kT/C noise of the hold and sharing capacitors (0.19 LSB at the input).
+
+Ladder weights against the transistor sweep
+   The model's INL, taken from its own ladder over the 1024 codes, must agree with that of the ``linearity`` sweep within 0.3 LSB at the worst code. Bit weights alone, fitted by least squares, left 0.39 LSB at typical (code 43), because the sweep's code 0 lies 0.34 LSB below what the weights give, which tilts the model's end-point line. A term in (code/1023)^2 for the terminal's move with the ladder current, with the fit forced through the end codes, left 0.33 LSB (code 896). OUT moves with its current through the OTA's finite gain, and each arm switched to OUT passes a share of that move, so the third fit carries a term in the number of ones times code/1023. It leaves 0.296, 0.103 and 0.988 LSB at typical, slow_cold and fast_hot, all at code 768 (scratch, same commit). At fast_hot the sweep's INL is 1.26 LSB, which the ladder's gate current causes, and the fitted model reaches only 0.31 LSB, so most of that error is not carried by bit weights and a terminal term. The row stays open at fast_hot after these three attempts, and typical passes by 4 mLSB.

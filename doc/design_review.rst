@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - A missing or extra ``done`` edge put the SAR register and pointer out of step with the state counter until reset.
      - moderate
      - The state counter presets the register to the MSB trial and the pointer to bit 9 between F0 and F1 of every conversion.
-     - Logic bench cases that withhold one ``done`` and add one. Not built yet; they come with the logic bench.
+     - ``logic`` withholds one ``done`` at bits 9, 5 and 0 and adds one at bits 9, 6 and 0, and requires the next conversion to be exact.
    * - 4
      - With an NMOS ladder the OUT cascode carried too little current near full scale to settle 50 to 120 pF of ladder capacitance with 55 degrees of margin.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - Reset auto-zeroed both terminals at code 512, so OUT left reset 103 mV off, and a release while ``clk`` was high gave an ``eoc`` with ``d`` = 512.
      - serious
      - Reset holds code 0 with both switches closed, the release is synchronised to ``clk``, and four conversions run with ``eoc`` low.
-     - ``convert`` and ``sar_cosim`` check that ``eoc`` stays low until the first valid conversion and read codes from it on. Release at several clock phases comes with the logic bench.
+     - ``convert`` and ``sar_cosim`` check that ``eoc`` stays low until the first valid conversion and read codes from it on. ``logic`` releases reset at ten phases of the clock and requires no ``eoc`` before a whole conversion and an exact first code.
    * - 20
      - ``cmp`` had no upper clamp and reached 0.9 to 1.03 V at typical while the code was forced, 42 mV below ``out``, and the preamp still carried 6 mV 42 ns after R2.
      - serious
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - ``d`` and ``eoc`` changed on the same edge.
      - moderate
      - ``eoc`` rises at R1, half a cycle after ``d`` moves at F0.
-     - ``convert`` and ``sar_cosim`` find each ``eoc`` at R1 and read ``d`` at F0 plus 20 ns. Latching ``d`` on ``eoc`` comes with the logic bench.
+     - ``convert`` and ``sar_cosim`` find each ``eoc`` at R1 and read ``d`` at F0 plus 20 ns. ``logic`` latches ``d`` on the rising edge of ``eoc`` and checks that it is stable for half a cycle on each side.
    * - 30
      - An upper clamp at a fixed ``vt`` - 0.15 V would leak about 2 uA (17 LSB) at the decision at slow_cold.
      - serious
@@ -181,7 +181,7 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - Alternating the auto-zero codes in reset needed a flip-flop that starts unknown.
      - serious
      - Reset holds code 0 with both switches closed and every register reset, and the release is synchronised.
-     - The Icarus reset test comes with the logic bench; ``sar_cosim`` converts from the first valid conversion.
+     - ``logic`` runs the reset test in Icarus, which counts every unknown output bit from the first clock edge on; ``sar_cosim`` converts from the first valid conversion.
    * - 35
      - The track-and-hold's 23 ns time constant left 0.64 LSB of the worst acquisition, from 0.05 V on ``half`` to a 0.7 V input.
      - moderate

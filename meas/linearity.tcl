@@ -1,7 +1,7 @@
 # Converter linearity measures
 
 namespace eval linearity {
-    namespace export read_figures read_transfer level_error dnl_inl
+    namespace export read_figures read_transfer level_error dnl_inl inl_profile
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
@@ -129,6 +129,42 @@ proc linearity::dnl_inl {currents} {
     }
     return [dict create dnl_lsb [expr {abs($dnl)}] signed_dnl_lsb $dnl dnl_code $dnl_code \
         inl_lsb [expr {abs($inl)}] signed_inl_lsb $inl inl_code $inl_code lsb $step]
+}
+
+# INL of every code against the line through the end points
+proc linearity::inl_profile {currents} {
+    set count [llength $currents]
+    if {$count < 4} {
+        error "inl_profile needs four or more codes"
+    }
+    set first [lindex $currents 0]
+    set step [expr {([lindex $currents end] - $first) / ($count - 1)}]
+    if {$step == 0} {
+        error "inl_profile: the transfer is flat"
+    }
+    set profile {}
+    for {set code 0} {$code < $count} {incr code} {
+        lappend profile [expr {([lindex $currents $code] - $first - $code * $step) / $step}]
+    }
+    return $profile
+}
+
+# Largest difference between two INL profiles, with its code and sign
+proc linearity::profile_difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "profile_difference: [llength $first] codes against [llength $second]"
+    }
+    set worst 0.0
+    set worst_code 0
+    set code 0
+    foreach a $first b $second {
+        if {abs($a - $b) > abs($worst)} {
+            set worst [expr {$a - $b}]
+            set worst_code $code
+        }
+        incr code
+    }
+    return [dict create error_lsb [expr {abs($worst)}] signed_error_lsb $worst code $worst_code]
 }
 
 package provide linearity 1.0

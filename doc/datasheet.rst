@@ -1,0 +1,47 @@
+katladdersar datasheet
+======================
+
+katladdersar is a 10-bit, 500 kS/s successive-approximation ADC for IHP SG13G2 on 1.2 V ``sg13_lv`` devices. It digitises one single-ended input from 0.1 to 0.7 V against an external 0.6 V reference, so one LSB is 0.586 mV. Its DAC is a MOSFET-only R-2R current ladder, and every comparison is made between currents at one summing node, so the converter needs no capacitor array and no trimming.
+
+The held input is halved by charge sharing and forced across half of an ``rppd`` resistor ``R_in`` by a Miller op-amp, which gives the input current ``I_in``. The ladder's reference current ``I_ref`` is the reference voltage across a second ``rppd`` resistor of the same unit, so the converter's gain follows the ratio of two matched resistors and the reference voltage, not the sheet resistance. Regulated cascodes hold the ladder's two output terminals, OUT and DUMP, at one potential, and they are auto-zeroed in alternate conversions, so the ladder's linearity rests on the matching of its units (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, sections 2.1, 3.3 and 5.2.2).
+
+Ports
+-----
+
+=================  =========  ====================================================
+Port               Direction  Function
+=================  =========  ====================================================
+``vin``            in         Analog input, 0.1 to 0.7 V
+``vref``           in         Reference voltage, 0.6 V
+``clk``            in         Bit clock, 6 MHz, 50 % duty
+``rst_n``          in         Reset, active low
+``d9`` to ``d0``   out        Result, MSB first
+``eoc``            out        High for one clock cycle when ``d`` holds a new result
+``avdd``           supply     Analog supply, 1.08 to 1.32 V
+``dvdd``           supply     Logic supply, equal to ``avdd``
+``vss``            ground
+=================  =========  ====================================================
+
+Drive ``vin`` from a source of 1 kohm or less. The track-and-hold samples it on 1 pF during the first clock cycle of each conversion.
+
+Timing
+------
+
+A conversion takes 12 cycles of ``clk``, from one rising edge R0 to the next. The input is tracked from the falling edge F0 to F1, and the bits are decided from R3 to R11 and at the next R0. ``d`` changes at F0, and ``eoc`` rises at R1, half a cycle later, so you can latch ``d`` on the rising edge of ``eoc``. After ``rst_n`` is released, the release is synchronised to ``clk`` and four conversions settle the auto-zero stores with ``eoc`` low, so the first ``eoc`` reports the fifth conversion, about 10 us after the release.
+
+Results
+-------
+
+Each figure names its bench, corner and view. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C. The README gives the commit of the sign-off run that made them, and ``signoff/pending`` lists every figure that does not yet meet the specification, with its reason.
+
+Design choices
+--------------
+
+Ladder unit
+   The ladder's units are 48 um by 2 um PMOS devices. A shorter channel settles faster but bows the transfer at the MSB end, where the units carry the most current and velocity saturation sets in. A longer or wider unit matches better but loads the summing node with more capacitance, which the 6 MHz bit clock cannot settle, and draws more gate current through its thin oxide, about 6.9 nA a unit at ff and 85 C. That gate current is what limits the ladder's DNL and INL at fast_hot today.
+
+Regulated-cascode headroom
+   At 1.08 V and slow_cold the ladder top sits near 0.87 V and the terminals at two thirds of the supply, 0.72 V, which leaves about 0.13 V across the ladder at full current. The OUT and DUMP cascodes run in weak inversion up to 140 uA, so their gates stay at 0.22 V or more, within the output range of the folded-cascode OTAs. ``cmp`` sits one NMOS gate-source voltage above ground, 0.35 to 0.6 V over the corners, and stays at least 0.1 V below ``out`` under a forced code.
+
+Matched reference resistor
+   ``R_ref`` is built from the same ``rppd`` halves as ``R_in``, and ``I_ref`` is mirrored into the ladder top in a fixed ratio, so a change of sheet resistance moves ``I_in`` and ``I_ref`` together and leaves the gain alone. The gain error stays within 1 % at every corner.
