@@ -59,3 +59,16 @@ flow:
 	python3 flow/run_flow.py
 
 .PHONY: flow
+
+# Draw the datasheet plots into doc/ from a sign-off run folder
+# Several folders of single-bench runs can be given together in RUN.
+RUN ?= build/signoff/katladdersar
+COMMIT ?= $(shell git rev-parse --short HEAD)
+PLOTS_VENV := build/plots/venv
+
+plots:
+	test -x $(PLOTS_VENV)/bin/python || python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOTS_VENV)/bin/pip install matplotlib
+	$(PLOTS_VENV)/bin/python doc/plots.py --commit $(COMMIT) $(RUN)
+
+.PHONY: plots

@@ -536,7 +536,13 @@ residues, bits 9 to 4  each ``summing_settle`` window against the settled
 c_hold, c_share        AC on the track-and-hold's two cap_cmim
 =====================  ==========================================================
 
-The first run (scratch, tail 0.9 of the A OTA, commit 17c8bd2 with the model added) gave an SNDR of 46.67, 47.42 and 46.17 dB at typical, slow_cold and fast_hot (ENOB 7.46, 7.58 and 7.38 bits), set by the comparator-input noise of 1.83, 1.66 and 1.95 LSB. With the designed parameters and no comparator noise the same bench gives 59.49 dB, which is the quantisation and the kT/C noise of the hold and sharing capacitors (0.19 LSB at the input).
+The sign-off run of commit 32db8a8 gives an SNDR of 46.72, 47.42 and 46.17 dB at typical, slow_cold and fast_hot (ENOB 7.47, 7.59 and 7.38 bits, SFDR 70.8, 71.1 and 70.0 dB), set by the comparator-input noise of 1.83, 1.66 and 1.95 LSB. With the designed parameters and no comparator noise the same bench gives 59.49 dB, which is the quantisation and the kT/C noise of the hold and sharing capacitors (0.19 LSB at the input).
 
 Ladder weights against the transistor sweep
-   The model's INL, taken from its own ladder over the 1024 codes, must agree with that of the ``linearity`` sweep within 0.3 LSB at the worst code. Bit weights alone, fitted by least squares, left 0.39 LSB at typical (code 43), because the sweep's code 0 lies 0.34 LSB below what the weights give, which tilts the model's end-point line. A term in (code/1023)^2 for the terminal's move with the ladder current, with the fit forced through the end codes, left 0.33 LSB (code 896). OUT moves with its current through the OTA's finite gain, and each arm switched to OUT passes a share of that move, so the third fit carries a term in the number of ones times code/1023. It leaves 0.296, 0.103 and 0.988 LSB at typical, slow_cold and fast_hot, all at code 768 (scratch, same commit). At fast_hot the sweep's INL is 1.26 LSB, which the ladder's gate current causes, and the fitted model reaches only 0.31 LSB, so most of that error is not carried by bit weights and a terminal term. The row stays open at fast_hot after these three attempts, and typical passes by 4 mLSB.
+   The model's INL, taken from its own ladder over the 1024 codes, must agree with that of the ``linearity`` sweep within 0.3 LSB at the worst code. Bit weights alone, fitted by least squares, left 0.39 LSB at typical (code 43), because the sweep's code 0 lies 0.34 LSB below what the weights give, which tilts the model's end-point line. A term in (code/1023)^2 for the terminal's move with the ladder current, with the fit forced through the end codes, left 0.33 LSB (code 896). OUT moves with its current through the OTA's finite gain, and each arm switched to OUT passes a share of that move, so the third fit carries a term in the number of ones times code/1023. It leaves 0.296, 0.103 and 0.988 LSB at typical, slow_cold and fast_hot, all at code 768 (sign-off run of commit 32db8a8). At fast_hot the sweep's INL is 1.26 LSB, which the ladder's gate current causes, and the fitted model reaches only 0.31 LSB, so most of that error is not carried by bit weights and a terminal term. The row stays open at fast_hot after these three attempts, and typical passes by 4 mLSB.
+
+Conversion at 1 MS/s
+--------------------
+
+``convert_fast`` runs ``convert``'s levels and checks with a 12 MHz bit clock, so each auto-zero phase, track phase and bit lasts half as long. In the sign-off run of commit 32db8a8 it gives 47, 632, 160, 771, 332, 960, 512 and 888 at typical, a level error of 8.5 LSB, an offset of -3.7 LSB and a gain error of -0.93 %, with every ``done`` present and 0.872 mA of supply current. OUT and DUMP differ by up to 12.3 mV at the strobes, against 137 uV at 6 MHz, so a 42 ns auto-zero phase leaves the stores far from settled, and every trial has half the time to settle. The stretch row gates nothing. Reaching it needs an auxiliary loop several times faster, or an auto-zero phase that is not halved with the clock.
+

@@ -53,7 +53,7 @@ A start-up time of 0 us means that every bias and reference current is within 1 
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator and a C++ compiler (the converter's benches run the SAR logic in `d_cosim` as a Verilator model), Icarus Verilog, KLayout with its Python (the layout scripts), Python 3, `tclsh` with `tcltest`, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator and a C++ compiler (the converter's benches run the SAR logic in `d_cosim` as a Verilator model), Icarus Verilog (the real-number model and the logic bench), KLayout with its Python (the layout scripts), Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (the logic's flow), Python 3, `tclsh` with `tcltest`, GNU make, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off.
 
 Run a conversion of eight DC levels at the typical corner (this also builds the logic):
 
@@ -119,10 +119,12 @@ The drawn blocks are signed off on their own by `signoff/ladder.toml` and `signo
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and the top `katladdersar.sp` |
 | `rtl/` | The SAR logic in SystemVerilog, and its wrapper for Verilator |
+| `model/` | The real-number model of the analog part in SystemVerilog, and the Tcl that takes its parameters from the block runs |
+| `flow/` | The SAR logic through the kit's stock OpenROAD flow (`make flow`) |
 | `layout/` | The layout scripts of the ladder and the summing node |
-| `bench/` | ngspice testbenches, one for each sign-off row and one or more for each block |
-| `meas/` | Level error, DNL and INL measurement in Tcl |
+| `bench/` | ngspice testbenches, one for each sign-off row and one or more for each block, the model's benches in `bench/model/` and the logic bench in `bench/logic/` |
+| `meas/` | Level error, DNL, INL and DFT (SNDR, ENOB, SFDR, THD) measurement in Tcl |
 | `tests/` | tcltest cases of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the open rows |
 | `runs/` | A configuration of the corner crossings, run by hand and not in CI |
-| `doc/` | Design notes, the design review and the layout images |
+| `doc/` | The datasheet, design notes, the design review and the layout images |
