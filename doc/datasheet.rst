@@ -32,7 +32,35 @@ A conversion takes 12 cycles of ``clk``, from one rising edge R0 to the next. Th
 Results
 -------
 
-Each figure names its bench, corner and view. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C. The README gives the commit of the sign-off run that made them, and ``signoff/pending`` lists every figure that does not yet meet the specification, with its reason.
+Every figure comes from the sign-off run of commit 32db8a8 on a clean clone. The ladder and the summing node are simulated from their extracted layouts (extracted core), the other blocks from their schematics. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C. ``signoff/pending`` lists every figure that does not yet meet the specification, with its reason.
+
+==================================  ========  ===================================  ====================  ==============
+Figure                              Limit     typical, slow_cold, fast_hot         Bench                 View
+==================================  ========  ===================================  ====================  ==============
+Level error, eight DC levels        2 LSB     1.056, 1.704, 1.611 LSB              ``convert``           extracted core
+Offset (untrimmed)                            -2.83, +9.78, -6.83 LSB              ``convert``           extracted core
+Gain error (untrimmed)                        -0.72, +0.04, -0.72 %                ``convert``           extracted core
+Supply current                      0.85 mA   0.838 mA at typical                  ``convert``           extracted core
+DNL, worst of 8 samples             0.9 LSB   0.53 LSB slow_cold, 2.17 fast_hot    ``linearity``         extracted core
+INL, worst of 8 samples             1.5 LSB   0.39 LSB slow_cold, 1.48 fast_hot    ``linearity``         extracted core
+Comparator noise (.noise estimate)  0.25 LSB  1.83, 1.66, 1.95 LSB                 ``comparator_noise``  extracted core
+SNDR at -1 dBFS, about 50 kHz       54 dB     46.72, 47.42, 46.17 dB               ``model``             model
+ENOB                                          7.47, 7.59, 7.38 bits                ``model``             model
+Start-up after a 10 us ramp         5 us      0, 0, 0 us                           ``startup``           schematic
+Level error at 1 MS/s (stretch)     2 LSB     8.5 LSB at typical                   ``convert_fast``      extracted core
+==================================  ========  ===================================  ====================  ==============
+
+The offset keeps the codes of 0.13 and 0.67 V inside the range at every corner. At fast_hot the offset of -6.8 LSB means that inputs below about 0.104 V convert to code 0, and at slow_cold the offset of +9.8 LSB means that inputs above about 0.694 V convert to 1023, so the unclipped input range is 0.104 to 0.7 V at fast_hot and 0.1 to 0.694 V at slow_cold (from the offsets above, not from a run at the range's ends).
+
+The comparator-input noise of the bias lines limits the SNDR today, and the ladder units' gate current at 85 C limits the DNL at fast_hot. Both are open, with their causes and the attempts made so far, in the design notes.
+
+.. image:: corners.png
+
+.. image:: dnl_inl.png
+
+.. image:: model_spectrum.png
+
+.. image:: noise_shares.png
 
 Design choices
 --------------
@@ -45,3 +73,13 @@ Regulated-cascode headroom
 
 Matched reference resistor
    ``R_ref`` is built from the same ``rppd`` halves as ``R_in``, and ``I_ref`` is mirrored into the ladder top in a fixed ratio, so a change of sheet resistance moves ``I_in`` and ``I_ref`` together and leaves the gain alone. The gain error stays within 1 % at every corner.
+
+Layout
+------
+
+The ladder (507.2 um by 85.9 um) and the summing node (812.4 um by 113.6 um) are drawn from the kit's parameterised cells, with no DRC violation and an LVS match. The ladder is one-dimensional common-centroid about its MSB slice, with two dummies at each end.
+
+.. image:: ladder_layout.png
+
+.. image:: summing_node_layout.png
+

@@ -15,41 +15,57 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 ## Results
 
-Each figure names its bench and corner. Every figure below comes from the sign-off run of commit 03d6362 on a clean clone. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
+Each figure names its bench and corner. Every figure below comes from the sign-off run of commit 32db8a8 on a clean clone, and later commits change no circuit or bench. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | View | Status |
 |---|---|---|---|---|---|
-| Level error of eight DC levels | 2 LSB | 1.63, 1.70, 3.61 LSB | `convert` | extracted core | met at typical and slow_cold, not at fast_hot |
-| Supply current, typical | 0.85 mA | 0.835 mA, with 20 uA estimated for the logic | `convert` | extracted core | met |
-| Offset, gain error (not bound) | | -3.2 LSB and -0.93 %, +9.8 LSB and +0.04 %, -7.2 LSB and -0.72 % | `convert` | extracted core | reported |
-| DNL, 8 samples | 0.9 LSB | 0.16 to 0.53 LSB at slow_cold, 1.67 to 2.14 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
-| INL, 8 samples | 1.5 LSB | 0.24 to 0.35 LSB at slow_cold, 1.13 to 1.52 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
+| Level error of eight DC levels | 2 LSB | 1.056, 1.704, 1.611 LSB | `convert` | extracted core | met |
+| Supply current, typical | 0.85 mA | 0.838 mA, with 20.45 uA for the logic from the flow's power report | `convert` | extracted core | met |
+| Offset, gain error (not bound) | | -2.83 LSB and -0.72 %, +9.78 LSB and +0.04 %, -6.83 LSB and -0.72 % | `convert` | extracted core | reported |
+| DNL, 8 samples | 0.9 LSB | 0.16 to 0.53 LSB at slow_cold, 1.57 to 2.17 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
+| INL, 8 samples | 1.5 LSB | 0.27 to 0.39 LSB at slow_cold, 1.12 to 1.48 LSB at fast_hot | `linearity` | extracted core | met |
 | DNL of the drawn ladder alone, 8 samples | 0.9 LSB | 0.25 to 0.71, 0.07 to 0.58, 1.58 to 1.96 LSB | `ladder_alone` | extracted | not met at fast_hot |
 | Summing-node phase margin | 55 deg | 57.0, 55.6, 55.6 deg | `loop_summing` | schematic cascodes | met |
-| Summing-node phase margin, drawn block | 55 deg | 56.4, 55.1, 56.6 deg | `summing_alone` | extracted | met |
-| V-I phase margin | 55 deg | 79.0, 81.5, 75.0 deg | `loop_vi` | schematic | met |
+| Summing-node phase margin, drawn block | 55 deg | 56.6, 55.1, 56.4 deg | `summing_alone` | extracted | met |
+| V-I phase margin | 55 deg | 79.4, 81.5, 76.2 deg | `loop_vi` | schematic | met |
 | Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference` | schematic | met |
 | Start-up after a 10 us ramp | 5 us | 0, 0, 0 us | `startup` | schematic | met |
-| Comparator noise, estimate from .noise | 0.25 LSB | 1.82, 1.69, 1.94 LSB | `comparator_noise` | extracted core | not met |
-| SNDR on the model, model INL, logic bench and flow | | not built | | | open |
+| Comparator noise, estimate from .noise | 0.25 LSB | 1.83, 1.66, 1.95 LSB | `comparator_noise` | extracted core | not met |
+| SNDR at -1 dBFS, 409 cycles in 4096 samples | 54 dB | 46.72, 47.42, 46.17 dB (ENOB 7.47, 7.59, 7.38 bits) | `model` | model | not met |
+| Model INL against the transistor sweep | 0.3 LSB | 0.296, 0.103, 0.988 LSB | `agreement` | model and extracted core | not met at fast_hot |
+| Logic bench and reset test in Icarus | 0 failures | 0 | `logic` | RTL and model | met |
+| Setup and hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.216 and 0.073 ns | `flow` | routed logic | met |
+| Routing, antenna and DRC violations of the flow | 0 | 0 | `flow` | routed logic | met |
+| 1 MS/s, stretch | 2 LSB | 8.5 LSB at typical | `convert_fast` | extracted core | not met, gates nothing |
+| SNDR, stretch | 58 dB | as SNDR | `model` | model | not met, gates nothing |
 
 The project's own rows keep the cases of the design review on their block benches:
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | Status |
 |---|---|---|---|---|
-| OUT store after one auto-zero phase | 240 uV | 81.0, 35.4, 64.6 uV | `autozero` | met |
-| DUMP store after one auto-zero phase | 240 uV | 259.3, 190.9, 413.7 uV | `autozero` | not met |
-| OUT minus DUMP at the strobes | 30 uV | 127, 316, 379 uV | `convert` | not met |
-| Least `out` - `cmp` in conversion | | 0.120, 0.063, 0.148 V | `convert` | reported |
+| OUT store after one auto-zero phase | 240 uV | 81.1, 35.5, 64.6 uV | `autozero` | met |
+| DUMP store after one auto-zero phase | 240 uV | 259.2, 191.1, 413.7 uV | `autozero` | not met |
+| OUT minus DUMP at the strobes | 30 uV | 137, 325, 380 uV | `convert` | not met |
+| Least `out` - `cmp` in conversion | | 0.124, 0.063, 0.148 V | `convert` | reported |
 | MSB decisions after the forced-code overload | 0 wrong | 0, 0, 0 | `comparator_overload` | met |
 | `cmp` below `vt` while clamped | 0.1 V | 0.218, 0.116, 0.318 V | `comparator_overload` | met |
 | Decisions at 0.5 LSB and beyond | 0 wrong | 0, 0, 0 | `comparator_decide` | met |
 | Worst acquisition, 0.7 V after 0.1 V | 0.25 LSB | 0.004, 0.005, 0.005 LSB | `hold` | met |
 | Held error from a line | 0.5 LSB | 0.033, 0.068, 0.070 LSB | `hold` | met |
+| Gain of the held and shared input | 1 % | -0.16, -0.13, -0.21 % | `hold` | met |
 | Droop at 0.1 V and 0.7 V | 0.25 LSB | 0.006 and 0.002, 0.010 and 0.008, 0.092 and 0.040 LSB | `hold` | met |
 | Logic in d_cosim with the comparator, typical | 0 codes off | 0 | `sar_cosim` | met |
 
-A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner. Offset and gain error are untrimmed and reported, not bound. The supply figure adds 20 uA for the SAR logic, the plan's budget, because the logic runs in `d_cosim` and draws nothing from `dvdd`. The rows that are not met are listed with their reasons in `signoff/pending`, which CI prints, and the design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes. The CI run took 25 minutes on 8 cores.
+A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner. Offset and gain error are untrimmed and reported, not bound. The supply figure adds the SAR logic's 20.45 uA at 6 MHz, which the `flow` bench takes from the routed logic's power report with activity from a simulation of conversions, because the logic runs in `d_cosim` and draws nothing from `dvdd`. The rows that are not met are listed with their reasons in `signoff/pending`, which CI prints, and the design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes. The datasheet is `doc/datasheet.rst`. The CI run took 37 minutes on 8 cores.
+
+The planted faults, each applied to a copy by signoff:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `ladder_gate_via` | a missing Via2 on the ladder units' gates in the layout script | LVS of the ladder |
+| `comparator_diode_finger` | the comparator's diode load drawn as one finger | `logic_in_circuit` |
+| `hold_cap_half` | the hold capacitor drawn at half its area, which moves the model's hold capacitance and sharing ratio | `hold_gain` |
+| `early_result_load` | the output register loaded before bit 0 is decided | `logic_bench` |
 
 ## Getting started
 
@@ -103,7 +119,7 @@ The ladder and its summing node are drawn by two short KLayout scripts from the 
 | Block | Script | Size | DRC | LVS |
 |---|---|---|---|---|
 | Ladder | `layout/ladder.py` | 507.2 um by 85.9 um, 43,563 um2 | no violation | match |
-| Summing node | `layout/summing_node.py` | 811.1 um by 113.6 um, 92,154 um2 | no violation | match |
+| Summing node | `layout/summing_node.py` | 812.4 um by 113.6 um, 92,301 um2 | no violation | match |
 
 The ladder is one-dimensional common-centroid: every unit is split into two halves mirrored about the MSB slice at the centre, with the lower slices outwards, the termination and two dummies at each end. Each path from a switch to `out` or `dump` is widened to 10 ohm and each link between ladder nodes to 5 ohm. The summing node stands in one row, with DUMP drawn as the mirror image of OUT, `out` and `dump` facing the ladder and `cmp` and `node_a` on the far side.
 
