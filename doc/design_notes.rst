@@ -544,5 +544,7 @@ Ladder weights against the transistor sweep
 Conversion at 1 MS/s
 --------------------
 
-``convert_fast`` runs ``convert``'s levels and checks with a 12 MHz bit clock, so each auto-zero phase, track phase and bit lasts half as long. In the sign-off run of commit 32db8a8 it gives 47, 632, 160, 771, 332, 960, 512 and 888 at typical, a level error of 8.5 LSB, an offset of -3.7 LSB and a gain error of -0.93 %, with every ``done`` present and 0.872 mA of supply current. OUT and DUMP differ by up to 12.3 mV at the strobes, against 137 uV at 6 MHz, so a 42 ns auto-zero phase leaves the stores far from settled, and every trial has half the time to settle. The stretch row gates nothing. Reaching it needs an auxiliary loop several times faster, or an auto-zero phase that is not halved with the clock.
+``convert_fast`` runs ``convert``'s levels and checks with a 12 MHz bit clock, so each auto-zero phase (F0 to F1, now 83 ns), track phase and bit lasts half as long, and the loops have about 37 ns instead of 78 ns to absorb the step to the auto-zero code before the phase starts. In the sign-off run of commit 32db8a8 it gives 47, 632, 160, 771, 332, 960, 512 and 888 at typical, a level error of 8.5 LSB, an offset of -3.7 LSB and a gain error of -0.93 %, with all 80 ``done`` edges present and 0.872 mA of supply current. The stretch row gates nothing.
+
+   The 8.5 LSB is one wrong MSB decision at 0.4 V, which gives 512 where the conversion's own later trials see about 498. In the MSB window OUT and DUMP are still 6.4 mV apart from the code step at R2 (0.4 mV at 6 MHz) and ``node_a`` is 7.9 mV low from the end of track. Reruns of the deck at 12 MHz with one loop replaced by an ideal one (scratch, outside sign-off) still gave 8.5 LSB with an ideal A loop alone and with OUT and DUMP held at ``vt`` alone, and 0.70 LSB with both, so the summing node's settling after each trial and the A loop's settling after track set the MSB error together. The auto-zero stores end their phase 1.5 to 6.9 mV from their 6 MHz values and still move up to 1.4 mV in the last 5 ns, which shifts the later trials by -3.4 to -7.9 LSB in seven of the eight levels and +2.1 LSB at 0.13 V, and this alone would leave 6.8 LSB. The 12.3 mV of ``terminal_uv`` is the MSB strobe of the conversions auto-zeroed at code 1023. The track-and-hold is not a limit (its held error differs from 6 MHz by 0.07 LSB or less). 1 MS/s therefore needs both faster main and A loops and a faster auxiliary loop.
 
