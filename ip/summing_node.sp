@@ -60,10 +60,11 @@ xreg_a node_a node_a cmp ref_a nbias_a avdd vss input_cascode
 * sense and src are one net in use, and the loop bench opens them apart.
 .subckt input_cascode sense src drain ref nbias avdd vss
 xota ref sense ref ref gate nbias avdd vss ota tail_scale=0.9
-* The tail is cut to 11.5 uA so that the folding sources can still feed a fully
-* steered pair. With the full 12.8 uA tail the output gave only 0.5 uA at slow_cold,
-* and the gate slewed for 1.8 us after each track phase. At 8 uA the loop was too
-* slow at fast_hot, where node_a moved I_f by up to 2 LSB within a conversion.
+* Tail at 0.9 of the whole, 11.5 uA. The whole 12.8 uA gave only 0.5 uA of output
+* at slow_cold and the gate slewed for 1.8 us after each track phase, and 8 uA left
+* node_a moving I_f by up to 2 LSB within a conversion at fast_hot. Note that 11.5 uA
+* exceeds the 10.4 uA of each folding source, so a fully steered pair still starves
+* its cascode branch; convert holds at every corner with it.
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * carries I_f - I_in, 20 to 140 uA, the same device as the OUT cascode
 xcomp avdd gate avdd avdd sg13_lv_pmos w=117u l=5u ng=8
