@@ -79,13 +79,18 @@ cwire_dump dump 0 200f
 cwire_cmp cmp 0 100f
 cwire_node_a node_a 0 100f
 
-* Start both stores 15 mV above vt, further from their settled values than a conversion
-* leaves them. The stores then need no auto-zero in the operating point.
+* Start both stores 15 mV above their vt stores, further from their settled values than a
+* conversion leaves them. The stores then need no auto-zero in the operating point.
 .ic v(xsum.hold_out)={2*vdd/3 + start_offset} v(xsum.hold_dump)={2*vdd/3 + start_offset}
++ v(xsum.vt_out)={2*vdd/3} v(xsum.vt_dump)={2*vdd/3}
 
 .control
-save out dump cmp xsum.hold_out xsum.hold_dump
+save out dump cmp xsum.hold_out xsum.hold_dump xsum.vt_out xsum.vt_dump
 tran 0.5n 12110n
+
+* Each store is read against the vt store beside it, which the auxiliary pair compares it with
+let store_out = v(xsum.hold_out) - v(xsum.vt_out)
+let store_dump = v(xsum.hold_dump) - v(xsum.vt_dump)
 
 * stop if the run ended early
 let last = length(time) - 1
@@ -95,30 +100,30 @@ if time[last] lt 12109n
 end
 
 * OUT store, settled value at the end of its third phase
-meas tran out_settled find v(xsum.hold_out) at=8349.9n
-meas tran out_start find v(xsum.hold_out) at=183.2n
-meas tran out_end1 find v(xsum.hold_out) at=349.9n
-meas tran out_end1_early find v(xsum.hold_out) at=339.9n
-meas tran out_end2 find v(xsum.hold_out) at=4349.9n
-meas tran out_end2_early find v(xsum.hold_out) at=4339.9n
-meas tran out_end3_early find v(xsum.hold_out) at=8339.9n
-meas tran out_max2 max v(xsum.hold_out) from=4183.4n to=4349.9n
-meas tran out_min2 min v(xsum.hold_out) from=4183.4n to=4349.9n
-meas tran out_max3 max v(xsum.hold_out) from=8183.4n to=8349.9n
-meas tran out_min3 min v(xsum.hold_out) from=8183.4n to=8349.9n
+meas tran out_settled find store_out at=8349.9n
+meas tran out_start find store_out at=183.2n
+meas tran out_end1 find store_out at=349.9n
+meas tran out_end1_early find store_out at=339.9n
+meas tran out_end2 find store_out at=4349.9n
+meas tran out_end2_early find store_out at=4339.9n
+meas tran out_end3_early find store_out at=8339.9n
+meas tran out_max2 max store_out from=4183.4n to=4349.9n
+meas tran out_min2 min store_out from=4183.4n to=4349.9n
+meas tran out_max3 max store_out from=8183.4n to=8349.9n
+meas tran out_min3 min store_out from=8183.4n to=8349.9n
 
 * DUMP store, the same one conversion later
-meas tran dump_settled find v(xsum.hold_dump) at=10349.9n
-meas tran dump_start find v(xsum.hold_dump) at=2183.2n
-meas tran dump_end1 find v(xsum.hold_dump) at=2349.9n
-meas tran dump_end1_early find v(xsum.hold_dump) at=2339.9n
-meas tran dump_end2 find v(xsum.hold_dump) at=6349.9n
-meas tran dump_end2_early find v(xsum.hold_dump) at=6339.9n
-meas tran dump_end3_early find v(xsum.hold_dump) at=10339.9n
-meas tran dump_max2 max v(xsum.hold_dump) from=6183.4n to=6349.9n
-meas tran dump_min2 min v(xsum.hold_dump) from=6183.4n to=6349.9n
-meas tran dump_max3 max v(xsum.hold_dump) from=10183.4n to=10349.9n
-meas tran dump_min3 min v(xsum.hold_dump) from=10183.4n to=10349.9n
+meas tran dump_settled find store_dump at=10349.9n
+meas tran dump_start find store_dump at=2183.2n
+meas tran dump_end1 find store_dump at=2349.9n
+meas tran dump_end1_early find store_dump at=2339.9n
+meas tran dump_end2 find store_dump at=6349.9n
+meas tran dump_end2_early find store_dump at=6339.9n
+meas tran dump_end3_early find store_dump at=10339.9n
+meas tran dump_max2 max store_dump from=6183.4n to=6349.9n
+meas tran dump_min2 min store_dump from=6183.4n to=6349.9n
+meas tran dump_max3 max store_dump from=10183.4n to=10349.9n
+meas tran dump_min3 min store_dump from=10183.4n to=10349.9n
 
 * terminals at the strobes that follow both phases
 let diff = v(out) - v(dump)

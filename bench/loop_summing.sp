@@ -8,9 +8,9 @@
 vavdd avdd 0 {vdd}
 
 * reference stand-in, two thirds of the supply behind the divider's 67 kohm
+* Each copy has a vt of its own, as each summing node has in the converter, so no
+* copy loads another's vt with its stores.
 vvt vt_src 0 {2*vdd/3}
-rvt vt_src vt 67k
-cvt vt 0 2p
 
 * codes, set per case
 
@@ -66,8 +66,10 @@ cwire_dump_a dump_a 0 200f
 * comparator and dummy-load stand-ins
 xcmp_a cmp_a cmp_a 0 0 sg13_lv_nmos w=28u l=1u ng=4
 xdl_a dl_a dl_a 0 0 sg13_lv_nmos w=28u l=1u ng=4
-xreg_out_a sense_a out_a cmp_a vt az_off hold_out_a hold_out_a nbias_a pbias_a avdd 0 regulated_cascode
-xreg_dump_a dump_a dump_a dl_a vt az_off hold_dump_a hold_dump_a nbias_a pbias_a avdd 0 regulated_cascode held_side=64u
+rvt_a vt_src vt_a 67k
+cvt_a vt_a 0 2p
+xreg_out_a sense_a out_a cmp_a vt_a az_off hold_out_a hold_out_a held_vt_out_a nbias_a pbias_a avdd 0 regulated_cascode
+xreg_dump_a dump_a dump_a dl_a vt_a az_off hold_dump_a hold_dump_a held_vt_dump_a nbias_a pbias_a avdd 0 regulated_cascode held_side=64u
 rbreak_a out_a sense_a 10meg
 cbreak_a sense_a inject_a 1
 vinject_a inject_a 0 dc 0 ac 1
@@ -88,8 +90,10 @@ cwire_dump_b dump_b 0 200f
 * comparator and dummy-load stand-ins
 xcmp_b cmp_b cmp_b 0 0 sg13_lv_nmos w=28u l=1u ng=4
 xdl_b dl_b dl_b 0 0 sg13_lv_nmos w=28u l=1u ng=4
-xreg_out_b out_b out_b cmp_b vt az_off hold_out_b hold_out_b nbias_b pbias_b avdd 0 regulated_cascode
-xreg_dump_b sense_b dump_b dl_b vt az_off hold_dump_b hold_dump_b nbias_b pbias_b avdd 0 regulated_cascode held_side=64u
+rvt_b vt_src vt_b 67k
+cvt_b vt_b 0 2p
+xreg_out_b out_b out_b cmp_b vt_b az_off hold_out_b hold_out_b held_vt_out_b nbias_b pbias_b avdd 0 regulated_cascode
+xreg_dump_b sense_b dump_b dl_b vt_b az_off hold_dump_b hold_dump_b held_vt_dump_b nbias_b pbias_b avdd 0 regulated_cascode held_side=64u
 rbreak_b dump_b sense_b 10meg
 cbreak_b sense_b inject_b 1
 vinject_b inject_b 0 dc 0 ac 1
@@ -110,8 +114,10 @@ cwire_dump_c dump_c 0 200f
 * comparator and dummy-load stand-ins
 xcmp_c cmp_c cmp_c 0 0 sg13_lv_nmos w=28u l=1u ng=4
 xdl_c dl_c dl_c 0 0 sg13_lv_nmos w=28u l=1u ng=4
-xreg_out_c out_c out_c cmp_c vt az_on hold_out_c aux_c nbias_c pbias_c avdd 0 regulated_cascode
-xreg_dump_c dump_c dump_c dl_c vt az_off hold_dump_c hold_dump_c nbias_c pbias_c avdd 0 regulated_cascode held_side=64u
+rvt_c vt_src vt_c 67k
+cvt_c vt_c 0 2p
+xreg_out_c out_c out_c cmp_c vt_c az_on hold_out_c aux_c held_vt_out_c nbias_c pbias_c avdd 0 regulated_cascode
+xreg_dump_c dump_c dump_c dl_c vt_c az_off hold_dump_c hold_dump_c held_vt_dump_c nbias_c pbias_c avdd 0 regulated_cascode held_side=64u
 rbreak_c hold_out_c aux_c 10meg
 cbreak_c aux_c inject_c 1
 vinject_c inject_c 0 dc 0 ac 1
@@ -131,8 +137,10 @@ cwire_dump_d dump_d 0 200f
 * comparator and dummy-load stand-ins
 xcmp_d cmp_d cmp_d 0 0 sg13_lv_nmos w=28u l=1u ng=4
 xdl_d dl_d dl_d 0 0 sg13_lv_nmos w=28u l=1u ng=4
-xreg_out_d out_d out_d cmp_d vt az_off hold_out_d hold_out_d nbias_d pbias_d avdd 0 regulated_cascode
-xreg_dump_d dump_d dump_d dl_d vt az_on hold_dump_d aux_d nbias_d pbias_d avdd 0 regulated_cascode held_side=64u
+rvt_d vt_src vt_d 67k
+cvt_d vt_d 0 2p
+xreg_out_d out_d out_d cmp_d vt_d az_off hold_out_d hold_out_d held_vt_out_d nbias_d pbias_d avdd 0 regulated_cascode
+xreg_dump_d dump_d dump_d dl_d vt_d az_on hold_dump_d aux_d held_vt_dump_d nbias_d pbias_d avdd 0 regulated_cascode held_side=64u
 rbreak_d hold_dump_d aux_d 10meg
 cbreak_d aux_d inject_d 1
 vinject_d inject_d 0 dc 0 ac 1

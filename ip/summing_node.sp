@@ -46,8 +46,8 @@ xbias_ad nbias_a nbias_a vss vss sg13_lv_nmos w=2u l=1u
 * 2 uA into 2 um, 1 uA/um, so the A OTA draws about 21 uA
 
 * OUT and DUMP regulated cascodes
-xreg_out out out cmp vt az_out hold_out hold_out ibias_sum pbias avdd vss regulated_cascode
-xreg_dump dump dump dump_load vt az_dump hold_dump hold_dump ibias_sum pbias avdd vss regulated_cascode held_side=64u
+xreg_out out out cmp vt az_out hold_out hold_out vt_out ibias_sum pbias avdd vss regulated_cascode
+xreg_dump dump dump dump_load vt az_dump hold_dump hold_dump vt_dump ibias_sum pbias avdd vss regulated_cascode held_side=64u
 xload_dump dump_load dump_load vss vss sg13_lv_nmos w=28u l=1u ng=4
 * dummy load, a diode near the comparator level over 20 to 140 uA
 
@@ -74,14 +74,14 @@ xcomp avdd gate avdd avdd sg13_lv_pmos w=117u l=5u ng=8
 * Regulated cascode, auto-zeroed through the auxiliary input with the loop closed
 * (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, section 5.2.2).
 * sense and src are one net in use, and so are hold and aux. The loop bench opens them apart.
-.subckt regulated_cascode sense src drain vt az hold aux nbias pbias avdd vss held_side=57.5u
+.subckt regulated_cascode sense src drain vt az hold aux vt_held nbias pbias avdd vss held_side=57.5u
 
 * keep-alive source
 xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
 * I_k = 20 uA, so the cascode never starves at code 0
 
 * amplifier and cascode
-xota vt in_sense vt aux gate nbias avdd vss ota
+xota vt in_sense vt_held aux gate nbias avdd vss ota
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
 * weak inversion up to 140 uA so the gate stays at 0.22 V or more, well tied to src
 
@@ -122,6 +122,20 @@ xdummy_hold hold az_l hold avdd sg13_lv_pmos w=4u l=0.13u
 xhold hold vss cap_cmim w=44u l=44u
 * 3 pF, four times the terminal at its auto-zero code, which keeps the terminal pole in
 * auto-zero far above the auxiliary crossing; kT/C is 5 uV at the terminal at 85 C
+
+* vt store
+* Sample vt beside the terminal, so the auxiliary pair compares two stores. vt recovers
+* from the OTA kicks of each code step with 130 ns, so a store against live vt would keep
+* up to 0.8 mV of the previous code at slow_cold.
+xsw_vt vt_held az_n vt avdd sg13_lv_pmos w=8u l=0.13u ng=2
+* the hold switch's twin, so their charge cancels between the stores
+xdummy_vt vt_held az_l vt_held avdd sg13_lv_pmos w=4u l=0.13u
+xvt_store vt_held vss cap_cmim w=44u l=44u
+* 3 pF, the hold store's twin
+xvt_bleed vt_held avdd vt vss sg13_lv_nmos w=0.15u l=40u
+* Several hundred Mohm define vt_held at DC and move it by microvolts in a conversion.
+
+* main input switches
 xsw_in in_sense az_d sense avdd sg13_lv_pmos w=1u l=0.13u
 xsw_in_vt in_sense az_dn vt avdd sg13_lv_pmos w=1u l=0.13u
 

@@ -444,7 +444,7 @@ def span(net):
 
 
 def twin(net):
-    for a, b in (("xreg_dump_", "xreg_out_"), ("hold_dump", "hold_out"), ("az_dump", "az_out"), ("dump", "out")):
+    for a, b in (("xreg_dump_", "xreg_out_"), ("hold_dump", "hold_out"), ("vt_dump", "vt_out"), ("az_dump", "az_out"), ("dump", "out")):
         if net.startswith(a):
             return b + net[len(a):]
     return None
@@ -520,7 +520,7 @@ for side in ("top", "bottom"):
     y = lead_top + 1.5 if side == "top" else TAP[0] - 1.0
     for track in packed:
         width = max(1.0 if net in WIDE_NETS else 0.4 for net, _ in track)
-        quiet = any(re.match(r"hold_|.*comp_held", net) for net, _ in track)
+        quiet = any(re.match(r"hold_|vt_(out|dump)$|.*comp_held", net) for net, _ in track)
         if quiet:
             y += QUIET_SPACE if side == "top" else -QUIET_SPACE
         y0, y1 = (y, y + width) if side == "top" else (y - width, y)
