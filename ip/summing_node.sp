@@ -66,7 +66,7 @@ xota ref sense ref ref gate nbias avdd vss ota tail_scale=0.9
 * exceeds the 10.4 uA of each folding source, so a fully steered pair still starves
 * its cascode branch; convert holds at every corner with it.
 xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
-* carries I_f - I_in, 20 to 140 uA, the same device as the OUT cascode
+* carries I_f - I_in, 20 to 140 uA; node_a carries no ladder, so 0.5 um serves here
 xcomp avdd gate avdd avdd sg13_lv_pmos w=117u l=5u ng=8
 * MOS capacitor on the gate, about 6.4 pF, scaled with the OTA's gm for the same crossing
 .ends input_cascode
@@ -74,7 +74,7 @@ xcomp avdd gate avdd avdd sg13_lv_pmos w=117u l=5u ng=8
 * Regulated cascode, auto-zeroed through the auxiliary input with the loop closed
 * (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, section 5.2.2).
 * sense and src are one net in use, and so are hold and aux. The loop bench opens them apart.
-.subckt regulated_cascode sense src drain vt az hold aux vt_held nbias pbias avdd vss held_side=57.5u
+.subckt regulated_cascode sense src drain vt az hold aux vt_held nbias pbias avdd vss held_side=59u
 
 * keep-alive source
 xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
@@ -82,8 +82,9 @@ xkeep src pbias avdd avdd sg13_lv_pmos w=16u l=1u
 
 * amplifier and cascode
 xota vt in_sense vt_held aux gate nbias avdd vss ota
-xcasc drain gate src src sg13_lv_pmos w=200u l=0.5u ng=20
-* weak inversion up to 140 uA so the gate stays at 0.22 V or more, well tied to src
+xcasc drain gate src src sg13_lv_pmos w=300u l=0.15u ng=30
+* Short and wide for g_m at 150 uA, which sets the terminal pole with the whole ladder on
+* the terminal; the gate stays at 0.22 V or more at slow_cold.
 
 * compensation
 xzero gate comp vss rppd w=1u l=7u
@@ -93,7 +94,7 @@ xcomp_fixed avdd comp avdd avdd sg13_lv_pmos w=40u l=5u ng=4
 * about 2 pF, the least that keeps the auxiliary loop at 55 degrees with the whole ladder
 * on the terminal (DUMP at code 0, OUT at code 1023)
 xcomp_held comp_held avdd cap_cmim w={held_side} l={held_side}
-* 5 pF on OUT and 6.2 pF on DUMP, whose loop at code 0 needs more; a MIM capacitor,
+* 5.2 pF on OUT and 6.2 pF on DUMP, whose loop at code 0 needs more; a MIM capacitor,
 * because a MOS capacitor's gate current walks the held level off while it is open
 xcomp_sw comp az_dn comp_held vss sg13_lv_nmos w=4u l=0.13u
 * Disconnect the held part in auto-zero, so the auxiliary loop crosses about three times
