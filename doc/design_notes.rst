@@ -267,6 +267,15 @@ Bias master with one operating point
 Time reversal at fast_hot
    At fast_hot ``convert`` printed "time reversal in Icarus Shim VPI" six times, which voided the run although every code was read. Each one fell 0.55 to 0.72 ns after R2, where the MSB trial reaches the ladder, in conversions of both parities. The analog solver rejected a time step there after Icarus had advanced by 17 to 25 ps, and Icarus cannot step back. The logic has no delays, so it now runs in ``d_cosim`` as a Verilator model, which is evaluated on each input change and holds no time of its own. ``sar_cosim`` gives the same codes at typical, and ``convert`` at fast_hot runs with no error and gives the codes of the Icarus run (41, 636, 159, 769, 329, 958, 499 and 888, level error 2.20 LSB). Icarus still compiles the logic in ``make``.
 
+Level error in a multiplexed readout
+   ``readout`` converts ``convert``'s eight levels as a multiplexed readout feeds them: the supplies ramp from 0 V over 10 us with no initial condition, ``rst_n`` rises 0.5 us later through 1 kohm, ``clk`` and ``vref`` come through 50 ohm, and each level is stepped in 1 ns five periods before the R0 of the conversion that samples it, in the order 0.13, 0.67, 0.2071, 0.5929, 0.2843, 0.5157, 0.3614 and 0.4386 V, so that each level follows a distant one. On the circuit of commit 4b109b9 it gave 61, 983, 192, 849, 324, 719, 455 and 588 at slow_cold, a level error of 2.36 LSB with 0.5929 V furthest below the line, and 48, 967, 179, 833, 312, 704, 441 and 572 at slow_cold_high (ss, 1.32 V, -20 C), 2.79 LSB, where ``convert`` gave 1.70 LSB at slow_cold.
+
+   Scratch copies of ``readout`` at slow_cold, with the schematic summing node and one part made ideal at a time, located the cause. With ``vt`` from an ideal source the level error fell to 1.24 LSB, and with both terminals held ideally to 0.6 LSB, while an ideal A loop left it at 2.36 LSB. ``vt`` comes from the reference through 67 kohm and 2 pF, a time constant of 130 ns. The OUT and DUMP OTAs kick it by about 5 mV at each code step, and at F1 it was still 0.4 mV off. The auxiliary pair compared the store with the ``vt`` of the moment, so each store kept that moment's error of ``vt``, which depends on the previous code. In ``autozero`` at slow_cold OUT's store moved by 761 uV with the code of the conversion before the phase, and by 252 uV with an ideal ``vt``.
+
+   The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. A 0.15 um by 40 um NMOS with its gate at ``avdd`` defines ``vt_held`` at DC. ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
+
+   With the ``vt`` store alone (first attempt), ``readout`` gave 0.833 LSB at slow_cold and 1.38 LSB at slow_cold_high, but 1.64 LSB at typical and fast_hot and 2.03 LSB at fast_hot_low (ff, 1.08 V, 85 C), and the longer layout took the drawn block's least loop margin at slow_cold to 53.7 degrees (``summing_alone``). The second attempt added the cascode of Main loops on the drawn ladder, which gave 1.881, 0.833 and 1.453 LSB at typical, slow_cold and fast_hot in the sign-off run of commit d3a640f (48, 961, 177, 831, 308, 702, 440 and 571 at typical, 62, 983, 193, 851, 325, 719, 456 and 588 at slow_cold, 44, 959, 175, 828, 304, 697, 435 and 567 at fast_hot). On the same circuit (``runs/crossings.toml``) the crossings give 1.404 LSB at slow_cold_high, 1.049 at fast_hot_low, 1.547 at typical_wcs, 0.499 at typical_bcs, 0.833 at slow_cold_bcs and 3.881 LSB at fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). The row holds at the sign-off corners, but typical keeps only 0.12 LSB, and fast_hot_wcs misses with 31, 944, 159, 816, 291, 687, 423 and 556, an offset of -19.7 LSB and the levels from 0.44 to 0.59 V 2.4 to 3.9 LSB above the line. That bow was not traced, and the circuit before the ``vt`` store was not run at that crossing. Only the one order of levels above has been run. ``convert`` gives 1.056, 0.611 and 1.611 LSB at typical, slow_cold and fast_hot.
+
 Summing node layout
 -------------------
 
@@ -290,22 +299,26 @@ Wiring
    ===============  =======  ==============================================
 
 Results
+   From ``signoff run signoff/summing_node.toml`` on commit d3a640f:
+
    ===============================  ==============================================
    Item                             Result
    ===============================  ==============================================
-   Area                             838.0 um by 113.6 um, 95,210 um2
+   Area                             902.5 um by 117.7 um, 106,236 um2
    DRC, kit's KLayout deck          no violation
-   LVS, Magic and netgen            match, 127 devices and 66 nets after merging
-   Wiring capacitance               3.76 pF in all, 88 fF on ``out``, 92 fF on
-                                    ``dump``, 116 fF on ``cmp``, 108 fF on
-                                    ``node_a``, 115 and 96 fF on the OUT and
-                                    DUMP cascode gates, 58 fF on each store
+   LVS, Magic and netgen            match, 135 devices and 68 nets after merging
+   Wiring capacitance               4.01 pF in all, 95 fF on ``out``, 100 fF on
+                                    ``dump``, 132 fF on ``cmp``, 103 fF on
+                                    ``node_a``, 98 and 82 fF on the OUT and
+                                    DUMP cascode gates, 57 fF on each hold
+                                    store, 73 and 69 fF on the OUT and DUMP
+                                    ``vt`` stores
    ===============================  ==============================================
 
    The area is well above the plan's share of the summing node (0.08 mm2 for the ladder and summing node, of which the ladder takes 43,600 um2). The row is as tall as the 72 um A reference resistor and the 64 um single-finger OTA cascodes, while most devices are 10 to 16 um tall, so much of the row above them holds only stubs and capacitors.
 
 Loop margins of the drawn block
-   ``summing_alone`` measures every loop of the summing node on its own, each as ``loop_summing`` does and each the only open loop of its copy: OUT and DUMP in conversion, opened at the main input, and in auto-zero, opened at the auxiliary input, at codes 0 and 1023, and the A loop at 0.1 V and 0.7 V input with the V-I converter driving ``node_a``. The extracted netlist is flat, so the bench is a command that cuts the netlist under test at the OTA inputs (the switch from the terminal to ``in_sense``, the auxiliary pair's gate on the store, the A pair's gate on ``node_a``), brings the stores out as ports and runs the deck on that copy. Each terminal is loaded with the R and C of the extracted ladder's admittance at the loop's crossing, taken once at typical, a current source for the ladder's DC current, the wire loads that the converter's top level carries and the real comparator on ``cmp``.
+   ``summing_alone`` measures every loop of the summing node on its own, each as ``loop_summing`` does and each the only open loop of its copy: OUT and DUMP in conversion, opened at the main input, and in auto-zero, opened at the auxiliary input, at codes 0 and 1023, and the A loop at 0.1 V and 0.7 V input with the V-I converter driving ``node_a``. The extracted netlist is flat, so the bench is a command that cuts the netlist under test at the OTA inputs (the switch from the terminal to ``in_sense``, the auxiliary pair's gate on the store, the A pair's gate on ``node_a``), brings the stores out as ports and runs the deck on that copy. Each terminal is loaded with the R and C of the extracted ladder's admittance at the loop's crossing, taken once at typical, a current source for the ladder's DC current, the wire loads that the converter's top level carries and the real comparator on ``cmp``. The table below is the run of commit 4b109b9, before the cascode of Main loops on the drawn ladder.
 
    ==========  ==========================  ==========================  ========
    Corner      Extracted                   Schematic                   Row
@@ -332,6 +345,17 @@ First DRC run
 
 Loop margins measured without opening the loop
    The bench first measured each loop without cutting the netlist, as the product of the gate-to-terminal transfer with the gate side driven (``vt`` or the supply) and the terminal-to-gate transfer with a current into the terminal. On the schematic this read 1.4 to 15.6 degrees below the loop opened at the OTA input under the same loads, so it was replaced by the cut netlist. The first cut netlist had both terminals in auto-zero at once and OUT and DUMP opened together, with the auxiliary input tied to the terminal rather than the store, and gave 54.85 degrees at slow_cold on the extracted block (DUMP in auto-zero, code 0). In the converter only one terminal is in auto-zero at a time, as in ``loop_summing``, and the bench now opens one loop a copy and holds each auxiliary input on its store.
+
+Main loops on the drawn ladder
+   ``loop_drawn`` opens the OUT and DUMP main loops of the extracted summing node in conversion, at the gates of each OTA's input pair, with the extracted ladder at codes 0 and 1023 as their load. In each of its four copies the reference block feeds ``top``, ``vt`` and the biases, the V-I converter drives ``node_a`` from a held ``half`` (0.05 V at code 0, 0.35 V at code 1023), the comparator loads ``cmp``, which is held at its balance level (``ibias_cmp``) through 1 MH, and the top level's wire loads sit on ``out``, ``dump``, ``cmp``, ``node_a`` and ``half``. The stores are auto-zeroed at their own codes by operating points (OUT at 0, DUMP at 1023) and then held. The loop gain comes from a series voltage and a shunt current injected at the cut (Middlebrook's double injection), which reproduced an RC loop of known gain in a scratch run.
+
+   On commit ce9bee9 the bench gave 57.67, 55.82 and 52.64 degrees at typical, slow_cold and fast_hot, OUT at code 1023 least, and DUMP at code 0 had 54.55 degrees at fast_hot. The terminal that carries the whole ladder (about 130 pF) has its pole at the cascode's g_m, and at fast_hot the reference feeds the ladder 130.7 uA. ``summing_alone`` loads each terminal with an R and C fitted to the ladder at typical and ``loop_summing`` opens the schematics with stand-ins, so neither saw that load. With the ``vt`` store of Level error in a multiplexed readout the row of the summing node grew and the margins fell to 56.7, 53.8 and 52.0 degrees (``loop_drawn``), 56.0, 54.8 and 54.4 degrees (``loop_summing``) and 56.2, 53.7 and 56.2 degrees (``summing_alone``).
+
+   Scratch sweeps on the extracted blocks, each case run through ``loop_drawn``, ``loop_summing``, ``summing_alone`` and ``summing_settle`` at the three corners, chose the fix. More held or fixed compensation, or a larger zero resistor, lowered the margin at slow_cold or raised the settling residue; a smaller zero resistor lowered every margin; a wider cascode at 0.5 um added gate capacitance that cost settling. A shorter channel raises the cascode's g_m at 150 uA with no cost in settling. The OUT and DUMP cascodes are now 300 um by 0.15 um in 30 fingers (200 um by 0.5 um in 20 before), and OUT's held compensation is a 59 um square MIM, 5.2 pF (57.5 um, 4.96 pF before). The A cascode keeps 0.5 um, since ``node_a`` carries no ladder. The cascode gate sits at 0.225 V at slow_cold and code 1023.
+
+   On commit d3a640f ``loop_drawn`` gives 61.91, 58.72 and 57.18 degrees at typical, slow_cold and fast_hot, OUT at code 1023 least, and DUMP at code 0 has 65.53, 63.65 and 60.10 degrees. In the sign-off run of that commit ``loop_summing`` gives 63.3, 59.5 and 60.7 degrees, and ``summing_alone`` gives 62.18, 57.05 and 58.58 degrees in ``signoff/summing_node.toml``. ``summing_settle`` gave worst window residues of 0.73, 0.65 and 0.46 LSB (scratch runs of the same circuit) against 0.69, 0.87 and 0.89 LSB before. Two figures moved the other way. OUT minus DUMP at the strobes of ``convert`` is 208, 191 and 333 uV where commit 32db8a8 gave 137, 325 and 380 uV, so it rose at typical, and ``linearity`` at fast_hot gives INL of 1.10 to 1.51 LSB, with one sample above 1.5 LSB, where commit 32db8a8 gave 1.12 to 1.48 LSB. Neither was traced to the ``vt`` store or to the cascode, since no run separates the two.
+
+   ``loop_summing`` first fed its four copies from one ``vt`` through 67 kohm, so with a ``vt`` store on each side the stores of the copies in auto-zero loaded the ``vt`` of the copies in conversion. Each copy now has its own ``vt`` through 67 kohm and 2 pF, as each summing node has in the converter.
 
 Comparator
 ----------

@@ -192,6 +192,16 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - serious
      - Not fixed. A graded ladder built from one 4 um by 0.5 um device, with long series stacks in the high slices and single units below, gives 0.14 to 0.67 LSB at slow_cold and 0.22 to 0.48 LSB at fast_hot in ``ladder_mc``, but 1.65 and 2.19 LSB of settling residue at typical and fast_hot, because the summing node was compensated for the present ladder's capacitance. It waits for a summing node compensated for the smaller ladder. Shorter units, a raised gate bias and a segmented ladder were tried before (design notes, Ladder).
      - ``linearity``, ``ladder_mc`` and ``ladder_alone`` at slow_cold and fast_hot; listed.
+   * - 37
+     - After a supply ramp, with levels stepped in during the previous conversion, slow_cold gave 2.36 LSB: each store kept vt's code-dependent error.
+     - serious
+     - Each store is zeroed against a twin store of ``vt``.
+     - ``readout`` (own row); crossings by hand.
+   * - 38
+     - With the drawn ladder as load, the OUT main loop had 52.6 degrees at fast_hot, code 1023.
+     - moderate
+     - OUT and DUMP cascodes 300 um by 0.15 um; OUT's held capacitor 5.2 pF.
+     - ``loop_drawn`` (own row ``summing_margin_drawn``).
 
 The first whole converter was then reviewed from its netlists, benches and logic and from runs of ``convert`` and ``comparator_noise`` at the landed commit (rows 18 to 29). A review of the fixes added rows 30 to 35, and row 36 was found while the figures were checked at fast_hot. Rows marked "not fixed yet" stand in ``signoff/pending``.
 

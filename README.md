@@ -15,24 +15,26 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 ## Results
 
-Each figure names its bench and corner. Every figure below comes from the sign-off run of commit 32db8a8 on a clean clone, and later commits change no circuit or bench. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
+Each figure names its bench and corner. Every figure below comes from the sign-off run of commit d3a640f on a clean clone (`.ci/run`), and later commits change no circuit or bench. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | View | Status |
 |---|---|---|---|---|---|
-| Level error of eight DC levels | 2 LSB | 1.056, 1.704, 1.611 LSB | `convert` | extracted core | met |
+| Level error of eight DC levels | 2 LSB | 1.056, 0.611, 1.611 LSB | `convert` | extracted core | met |
+| Level error of eight levels in a multiplexed readout, after a supply ramp | 2 LSB | 1.881, 0.833, 1.453 LSB | `readout` | extracted core | met |
 | Supply current, typical | 0.85 mA | 0.838 mA, with 20.45 uA for the logic from the flow's power report | `convert` | extracted core | met |
-| Offset, gain error (not bound) | | -2.83 LSB and -0.72 %, +9.78 LSB and +0.04 %, -6.83 LSB and -0.72 % | `convert` | extracted core | reported |
-| DNL, 8 samples | 0.9 LSB | 0.16 to 0.53 LSB at slow_cold, 1.57 to 2.17 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
-| INL, 8 samples | 1.5 LSB | 0.27 to 0.39 LSB at slow_cold, 1.12 to 1.48 LSB at fast_hot | `linearity` | extracted core | met |
+| Offset, gain error (not bound) | | -2.83 LSB and -0.72 %, +10.83 LSB and -0.07 %, -6.83 LSB and -0.72 % | `convert` | extracted core | reported |
+| DNL, 8 samples | 0.9 LSB | 0.15 to 0.54 LSB at slow_cold, 1.58 to 2.14 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
+| INL, 8 samples | 1.5 LSB | 0.21 to 0.35 LSB at slow_cold, 1.10 to 1.51 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot (one sample) |
 | DNL of the drawn ladder alone, 8 samples | 0.9 LSB | 0.25 to 0.71, 0.07 to 0.58, 1.58 to 1.96 LSB | `ladder_alone` | extracted | not met at fast_hot |
-| Summing-node phase margin | 55 deg | 57.0, 55.6, 55.6 deg | `loop_summing` | schematic cascodes | met |
-| Summing-node phase margin, drawn block | 55 deg | 56.6, 55.1, 56.4 deg | `summing_alone` | extracted | met |
-| V-I phase margin | 55 deg | 79.4, 81.5, 76.2 deg | `loop_vi` | schematic | met |
+| Summing-node phase margin | 55 deg | 63.3, 59.5, 60.7 deg | `loop_summing` | schematic cascodes | met |
+| Summing-node phase margin, drawn block | 55 deg | 62.2, 57.1, 58.6 deg | `summing_alone` | extracted | met |
+| Summing-node main loops on the drawn ladder | 55 deg | 61.9, 58.7, 57.2 deg | `loop_drawn` | extracted core | met |
+| V-I phase margin | 55 deg | 79.4, 81.5, 76.9 deg | `loop_vi` | schematic | met |
 | Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference` | schematic | met |
 | Start-up after a 10 us ramp | 5 us | 0, 0, 0 us | `startup` | schematic | met |
-| Comparator noise, estimate from .noise | 0.25 LSB | 1.83, 1.66, 1.95 LSB | `comparator_noise` | extracted core | not met |
-| SNDR at -1 dBFS, 409 cycles in 4096 samples | 54 dB | 46.72, 47.42, 46.17 dB (ENOB 7.47, 7.59, 7.38 bits) | `model` | model | not met |
-| Model INL against the transistor sweep | 0.3 LSB | 0.296, 0.103, 0.988 LSB | `agreement` | model and extracted core | not met at fast_hot |
+| Comparator noise, estimate from .noise | 0.25 LSB | 1.80, 1.62, 1.92 LSB | `comparator_noise` | extracted core | not met |
+| SNDR at -1 dBFS, 409 cycles in 4096 samples | 54 dB | 46.80, 47.55, 46.36 dB (ENOB 7.48, 7.61, 7.41 bits) | `model` | model | not met |
+| Model INL against the transistor sweep | 0.3 LSB | 0.231, 0.075, 0.799 LSB | `agreement` | model and extracted core | not met at fast_hot |
 | Logic bench and reset test in Icarus | 0 failures | 0 | `logic` | RTL and model | met |
 | Setup and hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.216 and 0.073 ns | `flow` | routed logic | met |
 | Routing, antenna and DRC violations of the flow | 0 | 0 | `flow` | routed logic | met |
@@ -43,10 +45,10 @@ The project's own rows keep the cases of the design review on their block benche
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | Status |
 |---|---|---|---|---|
-| OUT store after one auto-zero phase | 240 uV | 81.1, 35.5, 64.6 uV | `autozero` | met |
-| DUMP store after one auto-zero phase | 240 uV | 259.2, 191.1, 413.7 uV | `autozero` | not met |
-| OUT minus DUMP at the strobes | 30 uV | 137, 325, 380 uV | `convert` | not met |
-| Least `out` - `cmp` in conversion | | 0.124, 0.063, 0.148 V | `convert` | reported |
+| OUT store after one auto-zero phase, against its `vt` store | 240 uV | 33.8, 46.9, 59.6 uV | `autozero` | met |
+| DUMP store after one auto-zero phase, against its `vt` store | 240 uV | 113.0, 59.9, 280.7 uV | `autozero` | not met at fast_hot |
+| OUT minus DUMP at the strobes | 30 uV | 208, 191, 333 uV | `convert` | not met |
+| Least `out` - `cmp` in conversion | | 0.112, 0.070, 0.129 V | `convert` | reported |
 | MSB decisions after the forced-code overload | 0 wrong | 0, 0, 0 | `comparator_overload` | met |
 | `cmp` below `vt` while clamped | 0.1 V | 0.218, 0.116, 0.318 V | `comparator_overload` | met |
 | Decisions at 0.5 LSB and beyond | 0 wrong | 0, 0, 0 | `comparator_decide` | met |
@@ -119,7 +121,7 @@ The ladder and its summing node are drawn by two short KLayout scripts from the 
 | Block | Script | Size | DRC | LVS |
 |---|---|---|---|---|
 | Ladder | `layout/ladder.py` | 507.2 um by 85.9 um, 43,563 um2 | no violation | match |
-| Summing node | `layout/summing_node.py` | 812.4 um by 113.6 um, 92,301 um2 | no violation | match |
+| Summing node | `layout/summing_node.py` | 902.5 um by 117.7 um, 106,236 um2 | no violation | match |
 
 The ladder is one-dimensional common-centroid: every unit is split into two halves mirrored about the MSB slice at the centre, with the lower slices outwards, the termination and two dummies at each end. Each path from a switch to `out` or `dump` is widened to 10 ohm and each link between ladder nodes to 5 ohm. The summing node stands in one row, with DUMP drawn as the mirror image of OUT, `out` and `dump` facing the ladder and `cmp` and `node_a` on the far side.
 
