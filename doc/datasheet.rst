@@ -1,7 +1,7 @@
 katladdersar datasheet
 ======================
 
-katladdersar is a 10-bit, 500 kS/s successive-approximation ADC for IHP SG13G2 on 1.2 V ``sg13_lv`` devices. It digitises one single-ended input from 0.1 to 0.7 V against an external 0.6 V reference, so one LSB is 0.586 mV. Its DAC is a MOSFET-only R-2R current ladder, and every comparison is made between currents at one summing node, so the converter needs no capacitor array and no trimming.
+katladdersar is a 10-bit, 500 kS/s successive-approximation ADC for IHP SG13G2 on 1.2 V ``sg13_lv`` devices. It digitises one single-ended input from 0.1 to 0.7 V against an external 0.6 V reference, so one LSB is 0.586 mV. Its DAC is a MOSFET-only R-2R current ladder, and every comparison is made between currents at one summing node, so the converter needs no capacitor array, and its linearity needs no trimming.
 
 The held input is halved by charge sharing and forced across half of an ``rppd`` resistor ``R_in`` by a Miller op-amp, which gives the input current ``I_in``. The ladder's reference current ``I_ref`` is the reference voltage across a second ``rppd`` resistor of the same unit, so the converter's gain follows the ratio of two matched resistors and the reference voltage, not the sheet resistance. Regulated cascodes hold the ladder's two output terminals, OUT and DUMP, at one potential, and they are auto-zeroed in alternate conversions, each against a copy of its reference level sampled in the same phase, so the ladder's linearity rests on the matching of its units (Hammerschmied, CMOS A/D Converters Using MOSFET-Only R-2R Ladders, sections 2.1, 3.3 and 5.2.2).
 
@@ -34,24 +34,24 @@ Results
 
 Every figure comes from the sign-off run of commit d3a640f on a clean clone. The ladder and the summing node are simulated from their extracted layouts (extracted core), the other blocks from their schematics. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C. ``signoff/pending`` lists every figure that does not yet meet the specification, with its reason.
 
-==================================  ========  ===================================  ====================  ==============
-Figure                              Limit     typical, slow_cold, fast_hot         Bench                 View
-==================================  ========  ===================================  ====================  ==============
-Level error, eight DC levels        2 LSB     1.056, 0.611, 1.611 LSB              ``convert``           extracted core
-Level error, readout after a ramp   2 LSB     1.881, 0.833, 1.453 LSB              ``readout``           extracted core
-Offset (untrimmed)                            -2.83, +10.83, -6.83 LSB             ``convert``           extracted core
-Gain error (untrimmed)                        -0.72, -0.07, -0.72 %                ``convert``           extracted core
-Supply current                      0.85 mA   0.838 mA at typical                  ``convert``           extracted core
-DNL, worst of 8 samples             0.9 LSB   0.54 LSB slow_cold, 2.14 fast_hot    ``linearity``         extracted core
-INL, worst of 8 samples             1.5 LSB   0.35 LSB slow_cold, 1.51 fast_hot    ``linearity``         extracted core
-Comparator noise (.noise estimate)  0.25 LSB  1.80, 1.62, 1.92 LSB                 ``comparator_noise``  extracted core
-SNDR at -1 dBFS, about 50 kHz       54 dB     46.80, 47.55, 46.36 dB               ``model``             model
-ENOB                                          7.48, 7.61, 7.41 bits                ``model``             model
-Start-up after a 10 us ramp         5 us      0, 0, 0 us                           ``startup``           schematic
-Level error at 1 MS/s (stretch)     2 LSB     8.5 LSB at typical                   ``convert_fast``      extracted core
-==================================  ========  ===================================  ====================  ==============
+========================================  ========  ===================================  ====================  ==============
+Figure                                    Limit     typical, slow_cold, fast_hot         Bench                 View
+========================================  ========  ===================================  ====================  ==============
+Level error, eight DC levels              2 LSB     1.056, 0.611, 1.611 LSB              ``convert``           extracted core
+Level error, readout after a ramp         2 LSB     1.881, 0.833, 1.453 LSB              ``readout``           extracted core
+Offset (untrimmed, nominal devices)                 -2.83, +10.83, -6.83 LSB             ``convert``           extracted core
+Gain error (untrimmed, nominal devices)             -0.72, -0.07, -0.72 %                ``convert``           extracted core
+Supply current                            0.85 mA   0.838 mA at typical                  ``convert``           extracted core
+DNL, worst of 8 samples                   0.9 LSB   0.54 LSB slow_cold, 2.14 fast_hot    ``linearity``         extracted core
+INL, worst of 8 samples                   1.5 LSB   0.35 LSB slow_cold, 1.51 fast_hot    ``linearity``         extracted core
+Comparator noise (.noise estimate)        0.25 LSB  1.80, 1.62, 1.92 LSB                 ``comparator_noise``  extracted core
+SNDR at -1 dBFS, about 50 kHz             54 dB     46.80, 47.55, 46.36 dB               ``model``             model
+ENOB                                                7.48, 7.61, 7.41 bits                ``model``             model
+Start-up after a 10 us ramp               5 us      0, 0, 0 us                           ``startup``           schematic
+Level error at 1 MS/s (stretch)           2 LSB     8.5 LSB at typical                   ``convert_fast``      extracted core
+========================================  ========  ===================================  ====================  ==============
 
-The offset keeps the codes of 0.13 and 0.67 V inside the range at every corner. At fast_hot the offset of -6.8 LSB means that inputs below about 0.104 V convert to code 0, and at slow_cold the offset of +10.8 LSB means that inputs above about 0.694 V convert to 1023, so the unclipped input range is 0.104 to 0.7 V at fast_hot and 0.1 to 0.694 V at slow_cold (from the offsets above, not from a run at the range's ends).
+On nominal devices the offset keeps the codes of 0.13 and 0.67 V inside the range at every corner. At fast_hot the offset of -6.8 LSB means that inputs below about 0.104 V convert to code 0, and at slow_cold the offset of +10.8 LSB means that inputs above about 0.694 V convert to 1023, so the unclipped input range is 0.104 to 0.7 V at fast_hot and 0.1 to 0.694 V at slow_cold (from the offsets above, not from a run at the range's ends). With mismatch the untrimmed offset is larger and can move the code of an input near either end of the span to 0 or 1023.
 
 The comparator-input noise of the bias lines limits the SNDR today, and the ladder units' gate current at 85 C limits the DNL and INL at fast_hot. Both are open, with their causes and the attempts made so far, in the design notes.
 
@@ -73,7 +73,7 @@ Regulated-cascode headroom
    At 1.08 V and slow_cold the ladder top sits near 0.87 V and the terminals at two thirds of the supply, 0.72 V, which leaves about 0.13 V across the ladder at full current. The OUT and DUMP cascodes are 300 um wide and 0.15 um long, so at 140 uA their gates stay at 0.22 V or more, within the output range of the folded-cascode OTAs. ``cmp`` sits one NMOS gate-source voltage above ground, 0.35 to 0.6 V over the corners, and stays at least 0.1 V below ``out`` under a forced code.
 
 Matched reference resistor
-   ``R_ref`` is built from the same ``rppd`` halves as ``R_in``, and ``I_ref`` is mirrored into the ladder top in a fixed ratio, so a change of sheet resistance moves ``I_in`` and ``I_ref`` together and leaves the gain alone. The gain error stays within 1 % at every corner.
+   ``R_ref`` is built from the same ``rppd`` halves as ``R_in``, and ``I_ref`` is mirrored into the ladder top in a fixed ratio, so a change of sheet resistance moves ``I_in`` and ``I_ref`` together and leaves the gain alone. On nominal devices the gain error stays within 1 % at every corner. With mismatch it can exceed 1 %.
 
 Layout
 ------

@@ -202,6 +202,11 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - moderate
      - OUT and DUMP cascodes 300 um by 0.15 um; OUT's held capacitor 5.2 pF.
      - ``loop_drawn`` (own row ``summing_margin_drawn``).
+   * - 39
+     - The datasheet and README gave offset, range and gain as if they held with mismatch.
+     - moderate
+     - Those statements now say nominal devices, and mismatch can clip either end.
+     - Not simulated; ``signoff/pending`` row ``offset_gain_mismatch``.
 
 The first whole converter was then reviewed from its netlists, benches and logic and from runs of ``convert`` and ``comparator_noise`` at the landed commit (rows 18 to 29). A review of the fixes added rows 30 to 35, and row 36 was found while the figures were checked at fast_hot. Rows marked "not fixed yet" stand in ``signoff/pending``.
 

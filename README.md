@@ -22,7 +22,7 @@ Each figure names its bench and corner. Every figure below comes from the sign-o
 | Level error of eight DC levels | 2 LSB | 1.056, 0.611, 1.611 LSB | `convert` | extracted core | met |
 | Level error of eight levels in a multiplexed readout, after a supply ramp | 2 LSB | 1.881, 0.833, 1.453 LSB | `readout` | extracted core | met |
 | Supply current, typical | 0.85 mA | 0.838 mA, with 20.45 uA for the logic from the flow's power report | `convert` | extracted core | met |
-| Offset, gain error (not bound) | | -2.83 LSB and -0.72 %, +10.83 LSB and -0.07 %, -6.83 LSB and -0.72 % | `convert` | extracted core | reported |
+| Offset, gain error (untrimmed, nominal devices, not bound) | | -2.83 LSB and -0.72 %, +10.83 LSB and -0.07 %, -6.83 LSB and -0.72 % | `convert` | extracted core | reported |
 | DNL, 8 samples | 0.9 LSB | 0.15 to 0.54 LSB at slow_cold, 1.58 to 2.14 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
 | INL, 8 samples | 1.5 LSB | 0.21 to 0.35 LSB at slow_cold, 1.10 to 1.51 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot (one sample) |
 | DNL of the drawn ladder alone, 8 samples | 0.9 LSB | 0.25 to 0.71, 0.07 to 0.58, 1.58 to 1.96 LSB | `ladder_alone` | extracted | not met at fast_hot |
