@@ -58,7 +58,7 @@ The project's own rows keep the cases of the design review on their block benche
 | Droop at 0.1 V and 0.7 V | 0.25 LSB | 0.006 and 0.002, 0.010 and 0.008, 0.092 and 0.040 LSB | `hold` | met |
 | Logic in d_cosim with the comparator, typical | 0 codes off | 0 | `sar_cosim` | met |
 
-A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner. Offset and gain error are untrimmed and reported, not bound. The supply figure adds the SAR logic's 20.45 uA at 6 MHz, which the `flow` bench takes from the routed logic's power report with activity from a simulation of conversions, because the logic runs in `d_cosim` and draws nothing from `dvdd`. The rows that are not met are listed with their reasons in `signoff/pending`, which CI prints, and the design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes. The datasheet is `doc/datasheet.rst`. The CI run took 37 minutes on 8 cores.
+A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner. Offset and gain error are untrimmed and reported, not bound. The supply figure adds the SAR logic's 20.45 uA at 6 MHz, which the `flow` bench takes from the routed logic's power report with activity from a simulation of conversions, because the logic runs in `d_cosim` and draws nothing from `dvdd`. The rows that are not met are listed with their reasons in `signoff/pending`, which CI prints, and the design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes. The datasheet is `doc/datasheet.rst`. The CI run of commit d3a640f took 108 minutes on 8 cores, with two or three other simulations beside it for most of that time, and failed on the `inl` row alone, which `signoff/pending` now lists.
 
 The planted faults, each applied to a copy by signoff:
 
