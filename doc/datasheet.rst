@@ -70,7 +70,7 @@ Ladder unit
    The ladder's units are 48 um by 2 um PMOS devices. A shorter channel settles faster but bows the transfer at the MSB end, where the units carry the most current and velocity saturation sets in. A longer or wider unit matches better but loads the summing node with more capacitance, which the 6 MHz bit clock cannot settle, and draws more gate current through its thin oxide, about 6.9 nA a unit at ff and 85 C. That gate current is what limits the ladder's DNL and INL at fast_hot today.
 
 Regulated-cascode headroom
-   At 1.08 V and slow_cold the ladder top sits near 0.87 V and the terminals at two thirds of the supply, 0.72 V, which leaves about 0.13 V across the ladder at full current. The OUT and DUMP cascodes are 300 um wide and 0.15 um long, so at 140 uA their gates stay at 0.22 V or more, within the output range of the folded-cascode OTAs. ``cmp`` sits one NMOS gate-source voltage above ground, 0.35 to 0.6 V over the corners, and stays at least 0.1 V below ``out`` under a forced code.
+   At 1.08 V and slow_cold the ladder top sits near 0.87 V and the terminals at two thirds of the supply, 0.72 V, which leaves about 0.13 V across the ladder at full current. The OUT and DUMP cascodes are 300 um wide and 0.15 um long, so at 140 uA their gates stay at 0.237 V or more (``ladder_dc`` at slow_cold, commit 0041431), within the output range of the folded-cascode OTAs. ``cmp`` sits one NMOS gate-source voltage above ground, 0.35 to 0.6 V over the corners, and stays at least 0.1 V below ``out`` under a forced code.
 
 Matched reference resistor
    ``R_ref`` is built from the same ``rppd`` halves as ``R_in``, and ``I_ref`` is mirrored into the ladder top in a fixed ratio, so a change of sheet resistance moves ``I_in`` and ``I_ref`` together and leaves the gain alone. On nominal devices the gain error stays within 1 % at every corner. With mismatch it can exceed 1 %.

@@ -134,7 +134,8 @@ xdummy_vt vt_held az_l vt_held avdd sg13_lv_pmos w=4u l=0.13u
 xvt_store vt_held vss cap_cmim w=44u l=44u
 * 3 pF, the hold store's twin
 xvt_bleed vt_held avdd vt vss sg13_lv_nmos w=0.15u l=40u
-* Several hundred Mohm define vt_held at DC and move it by microvolts in a conversion.
+* 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (1 mV across it) define vt_held
+* at DC; with the 3 pF store it pulls vt_held 4 to 12 % of the way to vt in one conversion.
 
 * main input switches
 xsw_in in_sense az_d sense avdd sg13_lv_pmos w=1u l=0.13u
