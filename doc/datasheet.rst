@@ -53,7 +53,7 @@ Level error at 1 MS/s (stretch)           2 LSB     8.5 LSB at typical          
 
 On nominal devices the offset keeps the codes of 0.13 and 0.67 V inside the range at every corner. At fast_hot the offset of -6.8 LSB means that inputs below about 0.104 V convert to code 0, and at slow_cold the offset of +10.8 LSB means that inputs above about 0.694 V convert to 1023, so the unclipped input range is 0.104 to 0.7 V at fast_hot and 0.1 to 0.694 V at slow_cold (from the offsets above, not from a run at the range's ends). With mismatch the untrimmed offset is larger and can move the code of an input near either end of the span to 0 or 1023.
 
-The comparator-input noise of the bias lines limits the SNDR today, and the ladder units' gate current at 85 C limits the DNL and INL at fast_hot. Both are open, with their causes and the attempts made so far, in the design notes.
+The comparator-input noise of the bias lines limits the SNDR today, and the ladder units' gate current at 85 C limits the DNL and INL at fast_hot, where the summing node's finite OTA gain adds 0.17 LSB to the INL of the worst sample (``linearity``'s deck of sample 7 at fast_hot with the terminals held ideally, commit d3a640f). The level error of the readout depends on the difference between the OUT and DUMP terminals at the strobes, worth up to 1 LSB for each 100 uV (the same deck with OUT raised by 300 uV). At ff, 1.32 V, 85 C with wcs passives, a crossing outside the sign-off corners, it is 3.881 LSB (``readout`` in ``runs/crossings.toml``, commit d3a640f). These are open, with their causes and the attempts made so far, in the design notes.
 
 .. image:: corners.png
 

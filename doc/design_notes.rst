@@ -272,9 +272,13 @@ Level error in a multiplexed readout
 
    Scratch copies of ``readout`` at slow_cold, with the schematic summing node and one part made ideal at a time, located the cause. With ``vt`` from an ideal source the level error fell to 1.24 LSB, and with both terminals held ideally to 0.6 LSB, while an ideal A loop left it at 2.36 LSB. ``vt`` comes from the reference through 67 kohm and 2 pF, a time constant of 130 ns. The OUT and DUMP OTAs kick it by about 5 mV at each code step, and at F1 it was still 0.4 mV off. The auxiliary pair compared the store with the ``vt`` of the moment, so each store kept that moment's error of ``vt``, which depends on the previous code. In ``autozero`` at slow_cold OUT's store moved by 761 uV with the code of the conversion before the phase, and by 252 uV with an ideal ``vt``.
 
-   The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. A 0.15 um by 40 um NMOS with its gate at ``avdd`` defines ``vt_held`` at DC. It was meant to give several hundred Mohm, but operating points with 1 mV across it give 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), so with the 3 pF store it pulls ``vt_held`` 4 to 12 % of the way to ``vt`` in one 2 us conversion, which the hold store, with no such path, does not follow. What that adds between the terminals has not been run. ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
+   The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. A 0.15 um by 40 um NMOS with its gate at ``avdd`` defines ``vt_held`` at DC. It was meant to give several hundred Mohm, but operating points with 1 mV across it give 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), so with the 3 pF store it pulls ``vt_held`` 4 to 12 % of the way to ``vt`` in one 2 us conversion, which the hold store, with no such path, does not follow. What that adds between the terminals is in the last paragraph of this note. ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
 
-   With the ``vt`` store alone (first attempt), ``readout`` gave 0.833 LSB at slow_cold and 1.38 LSB at slow_cold_high, but 1.64 LSB at typical and fast_hot and 2.03 LSB at fast_hot_low (ff, 1.08 V, 85 C), and the longer layout took the drawn block's least loop margin at slow_cold to 53.7 degrees (``summing_alone``). The second attempt added the cascode of Main loops on the drawn ladder, which gave 1.881, 0.833 and 1.453 LSB at typical, slow_cold and fast_hot in the sign-off run of commit d3a640f (48, 961, 177, 831, 308, 702, 440 and 571 at typical, 62, 983, 193, 851, 325, 719, 456 and 588 at slow_cold, 44, 959, 175, 828, 304, 697, 435 and 567 at fast_hot). On the same circuit (``runs/crossings.toml``) the crossings give 1.404 LSB at slow_cold_high, 1.049 at fast_hot_low, 1.547 at typical_wcs, 0.499 at typical_bcs, 0.833 at slow_cold_bcs and 3.881 LSB at fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). The row holds at the sign-off corners, but typical keeps only 0.12 LSB, and fast_hot_wcs misses with 31, 944, 159, 816, 291, 687, 423 and 556, an offset of -19.7 LSB and the levels from 0.44 to 0.59 V 2.4 to 3.9 LSB above the line. That bow was not traced, and the circuit before the ``vt`` store was not run at that crossing. Only the one order of levels above has been run. ``convert`` gives 1.056, 0.611 and 1.611 LSB at typical, slow_cold and fast_hot.
+   With the ``vt`` store alone (first attempt), ``readout`` gave 0.833 LSB at slow_cold and 1.38 LSB at slow_cold_high, but 1.64 LSB at typical and fast_hot and 2.03 LSB at fast_hot_low (ff, 1.08 V, 85 C), and the longer layout took the drawn block's least loop margin at slow_cold to 53.7 degrees (``summing_alone``). The second attempt added the cascode of Main loops on the drawn ladder, which gave 1.881, 0.833 and 1.453 LSB at typical, slow_cold and fast_hot in the sign-off run of commit d3a640f (48, 961, 177, 831, 308, 702, 440 and 571 at typical, 62, 983, 193, 851, 325, 719, 456 and 588 at slow_cold, 44, 959, 175, 828, 304, 697, 435 and 567 at fast_hot). On the same circuit (``runs/crossings.toml``) the crossings give 1.404 LSB at slow_cold_high, 1.049 at fast_hot_low, 1.547 at typical_wcs, 0.499 at typical_bcs, 0.833 at slow_cold_bcs and 3.881 LSB at fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). The row holds at the sign-off corners, but typical keeps only 0.12 LSB, and fast_hot_wcs misses with 31, 944, 159, 816, 291, 687, 423 and 556, an offset of -19.7 LSB and the levels from 0.44 to 0.59 V 2.4 to 3.9 LSB above the line. The next paragraph traces that bow as far as the terminals. The circuit before the ``vt`` store was not run at that crossing. Only the one order of levels above has been run. ``convert`` gives 1.056, 0.611 and 1.611 LSB at typical, slow_cold and fast_hot.
+
+   Scratch runs of commit b07e20e trace the bow at fast_hot_wcs and the 1.88 LSB at typical to OUT minus DUMP at the strobes, and not to the level before. A copy of ``readout`` that converts 0.5157 V after 0.13 V, after itself and after 0.67 V, and 0.2071 V after 0.13 V and after 0.67 V, gives 687 and 159 after every one of them at fast_hot_wcs, the codes of ``readout``, and 700 to 702 and 179 at typical. With the cascode of commit 5c6196f it gives the same codes within 1 LSB. The parts ahead of the summing node are straight at that crossing: ``half`` lies within 13 uV of the line through its ends, and ``vi_dc`` gives an INL of 0.11 LSB. The deck of ``linearity`` at fast_hot (sample 7) puts the ladder with its summing node within 0.55 LSB of the line through codes 31 and 944 at the eight codes. In that deck, though, OUT raised by 300 uV alone moves OUT's current by 0.7 to 3.1 LSB, most where the legs split between the two terminals, so each 100 uV between the terminals is worth up to 1 LSB. In the converter at fast_hot_wcs OUT minus DUMP is 200 to 450 uV, of either sign, at the late strobes, and 1.9 mV at the first strobe after DUMP's auto-zero, against about 90 uV at typical. Within one conversion of 0.5157 V it changed from -195 to +212 uV between two trials eight codes apart. So both misses belong to the row ``terminal``. What sets OUT minus DUMP at the late strobes was not found.
+
+   The same runs measured the bleed of the ``vt`` stores. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moves by 160 uV at typical and 340 uV at fast_hot_wcs against its hold store in 1.5 us. Both ``vt`` stores move alike, within 15 uV, so OUT minus DUMP keeps none of it. The circuit without the bleed gave the same codes at fast_hot_wcs, and ``convert`` at typical gave 207.6 uV between the terminals and 1.056 LSB, as with it.
 
 Summing node layout
 -------------------
@@ -353,7 +357,9 @@ Main loops on the drawn ladder
 
    Scratch sweeps on the extracted blocks, each case run through ``loop_drawn``, ``loop_summing``, ``summing_alone`` and ``summing_settle`` at the three corners, chose the fix. More held or fixed compensation, or a larger zero resistor, lowered the margin at slow_cold or raised the settling residue; a smaller zero resistor lowered every margin; a wider cascode at 0.5 um added gate capacitance that cost settling. A shorter channel raises the cascode's g_m at 150 uA with no cost in settling. The OUT and DUMP cascodes are now 300 um by 0.15 um in 30 fingers (200 um by 0.5 um in 20 before), and OUT's held compensation is a 59 um square MIM, 5.2 pF (57.5 um, 4.96 pF before). The A cascode keeps 0.5 um, since ``node_a`` carries no ladder. In ``ladder_dc`` at slow_cold (schematic summing node, 120 uA into the ladder, commit 0041431 with this circuit) the OUT cascode gate sits at 0.237 V at code 1023 and DUMP's at 0.246 V at code 0.
 
-   On commit d3a640f ``loop_drawn`` gives 61.91, 58.72 and 57.18 degrees at typical, slow_cold and fast_hot, OUT at code 1023 least, and DUMP at code 0 has 65.53, 63.65 and 60.10 degrees. In the sign-off run of that commit ``loop_summing`` gives 63.3, 59.5 and 60.7 degrees, and ``summing_alone`` gives 62.18, 57.05 and 58.58 degrees in ``signoff/summing_node.toml``. ``summing_settle`` gave worst window residues of 0.73, 0.65 and 0.46 LSB (scratch runs of the same circuit) against 0.69, 0.87 and 0.89 LSB before. Two figures moved the other way. OUT minus DUMP at the strobes of ``convert`` is 208, 191 and 333 uV where commit 32db8a8 gave 137, 325 and 380 uV, so it rose at typical, and ``linearity`` at fast_hot gives INL of 1.10 to 1.51 LSB, with one sample above 1.5 LSB, where commit 32db8a8 gave 1.12 to 1.48 LSB. Neither was traced to the ``vt`` store or to the cascode, since no run separates the two.
+   On commit d3a640f ``loop_drawn`` gives 61.91, 58.72 and 57.18 degrees at typical, slow_cold and fast_hot, OUT at code 1023 least, and DUMP at code 0 has 65.53, 63.65 and 60.10 degrees. In the sign-off run of that commit ``loop_summing`` gives 63.3, 59.5 and 60.7 degrees, and ``summing_alone`` gives 62.18, 57.05 and 58.58 degrees in ``signoff/summing_node.toml``. ``summing_settle`` gave worst window residues of 0.73, 0.65 and 0.46 LSB (scratch runs of the same circuit) against 0.69, 0.87 and 0.89 LSB before. Two figures moved the other way. OUT minus DUMP at the strobes of ``convert`` is 208, 191 and 333 uV where commit 32db8a8 gave 137, 325 and 380 uV, so it rose at typical, and ``linearity`` at fast_hot gives INL of 1.10 to 1.51 LSB, with one sample above 1.5 LSB, where commit 32db8a8 gave 1.12 to 1.48 LSB. Runs of commit 5c6196f, the ``vt`` store with the old cascode, separate the two. There ``convert`` gives 194.5, 233 and 387.1 uV at typical, slow_cold and fast_hot, so the ``vt`` store raised the figure at typical and the cascode added 7 % there and took 18 and 14 % off at slow_cold and fast_hot. The cascode also took ``convert``'s level error from 1.611 to 0.611 LSB at slow_cold and from 1.944 to 1.611 LSB at fast_hot (1.056 LSB at typical either way). The cascode moved the worst strobe: with it the first strobe of every second measured conversion gives -170 to -208 uV at typical, and without it -6 to -19 uV. ``linearity`` at fast_hot gives 1.11 to 1.51 LSB on commit 5c6196f, with sample 7 at 1.515 LSB, so sample 7 crossed 1.5 LSB with the ``vt`` store and not with the cascode. The ``vt`` store adds devices to the extracted summing node and so changes the order of its mismatch draws; whether that or the circuit moved sample 7 was not separated.
+
+   In the deck of sample 7 of commit d3a640f, with both terminals held at ``vt`` by ideal sources, the INL is 1.338 LSB against 1.507 LSB, so the terminals add 0.17 LSB there. Over the codes OUT sits 52 to 219 uV above ``vt`` and DUMP 202 to 43 uV, since each OTA moves its cascode gate by about 106 mV at an effective gain of 562 (OUT) and 613 (DUMP). Three scratch attempts at that share failed. DUMP's cascode drain on ``vss`` in place of its diode load gave 1.4987 LSB, too small a gain to keep. The OTA's PMOS cascodes at 4 um took ``loop_drawn`` at fast_hot to 39.7 degrees, and its NMOS cascodes at 4 um with the mirror at 8 um took it to 47.5 degrees.
 
    ``loop_summing`` first fed its four copies from one ``vt`` through 67 kohm, so with a ``vt`` store on each side the stores of the copies in auto-zero loaded the ``vt`` of the copies in conversion. Each copy now has its own ``vt`` through 67 kohm and 2 pF, as each summing node has in the converter.
 

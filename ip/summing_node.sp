@@ -136,6 +136,7 @@ xvt_store vt_held vss cap_cmim w=44u l=44u
 xvt_bleed vt_held avdd vt vss sg13_lv_nmos w=0.15u l=40u
 * 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (1 mV across it) define vt_held
 * at DC; with the 3 pF store it pulls vt_held 4 to 12 % of the way to vt in one conversion.
+* Both vt stores move alike, so OUT minus DUMP keeps none of it.
 
 * main input switches
 xsw_in in_sense az_d sense avdd sg13_lv_pmos w=1u l=0.13u
