@@ -359,7 +359,7 @@ Main loops on the drawn ladder
 
    On commit d3a640f ``loop_drawn`` gives 61.91, 58.72 and 57.18 degrees at typical, slow_cold and fast_hot, OUT at code 1023 least, and DUMP at code 0 has 65.53, 63.65 and 60.10 degrees. In the sign-off run of that commit ``loop_summing`` gives 63.3, 59.5 and 60.7 degrees, and ``summing_alone`` gives 62.18, 57.05 and 58.58 degrees in ``signoff/summing_node.toml``. ``summing_settle`` gave worst window residues of 0.73, 0.65 and 0.46 LSB (scratch runs of the same circuit) against 0.69, 0.87 and 0.89 LSB before. Two figures moved the other way. OUT minus DUMP at the strobes of ``convert`` is 208, 191 and 333 uV where commit 32db8a8 gave 137, 325 and 380 uV, so it rose at typical, and ``linearity`` at fast_hot gives INL of 1.10 to 1.51 LSB, with one sample above 1.5 LSB, where commit 32db8a8 gave 1.12 to 1.48 LSB. Runs of commit 5c6196f, the ``vt`` store with the old cascode, separate the two. There ``convert`` gives 194.5, 233 and 387.1 uV at typical, slow_cold and fast_hot, so the ``vt`` store raised the figure at typical and the cascode added 7 % there and took 18 and 14 % off at slow_cold and fast_hot. The cascode also took ``convert``'s level error from 1.611 to 0.611 LSB at slow_cold and from 1.944 to 1.611 LSB at fast_hot (1.056 LSB at typical either way). The cascode moved the worst strobe: with it the first strobe of every second measured conversion gives -170 to -208 uV at typical, and without it -6 to -19 uV. ``linearity`` at fast_hot gives 1.11 to 1.51 LSB on commit 5c6196f, with sample 7 at 1.515 LSB, so sample 7 crossed 1.5 LSB with the ``vt`` store and not with the cascode. The ``vt`` store adds devices to the extracted summing node and so changes the order of its mismatch draws; whether that or the circuit moved sample 7 was not separated.
 
-   In the deck of sample 7 of commit d3a640f, with both terminals held at ``vt`` by ideal sources, the INL is 1.338 LSB against 1.507 LSB, so the terminals add 0.17 LSB there. Over the codes OUT sits 52 to 219 uV above ``vt`` and DUMP 202 to 43 uV, since each OTA moves its cascode gate by about 106 mV at an effective gain of 562 (OUT) and 613 (DUMP). Three scratch attempts at that share failed. DUMP's cascode drain on ``vss`` in place of its diode load gave 1.4987 LSB, too small a gain to keep. The OTA's PMOS cascodes at 4 um took ``loop_drawn`` at fast_hot to 39.7 degrees, and its NMOS cascodes at 4 um with the mirror at 8 um took it to 47.5 degrees.
+   In the deck of sample 7 of commit d3a640f, with both terminals held at ``vt`` by ideal sources, the INL is 1.338 LSB against 1.507 LSB, so the terminals add 0.17 LSB there. Over the codes OUT sits 52 to 219 uV above ``vt`` and DUMP 202 to 43 uV, since each OTA moves its cascode gate by about 95 mV over the codes at an effective gain of 562 (OUT) and 613 (DUMP). Three scratch attempts at that share failed. DUMP's cascode drain on ``vss`` in place of its diode load gave 1.4987 LSB, too small a gain to keep. The OTA's PMOS cascodes at 4 um took ``loop_drawn`` at fast_hot to 39.7 degrees, and its NMOS cascodes at 4 um with the mirror at 8 um took it to 47.5 degrees.
 
    ``loop_summing`` first fed its four copies from one ``vt`` through 67 kohm, so with a ``vt`` store on each side the stores of the copies in auto-zero loaded the ``vt`` of the copies in conversion. Each copy now has its own ``vt`` through 67 kohm and 2 pF, as each summing node has in the converter.
 
