@@ -274,9 +274,9 @@ Level error in a multiplexed readout
 
    The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. A 0.15 um by 40 um NMOS with its gate at ``avdd`` defines ``vt_held`` at DC. It was meant to give several hundred Mohm, but operating points with 1 mV across it give 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), so with the 3 pF store it pulls ``vt_held`` 4 to 12 % of the way to ``vt`` in one 2 us conversion, which the hold store, with no such path, does not follow. What that adds between the terminals is in the last paragraph of this note. ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
 
-   With the ``vt`` store alone (first attempt), ``readout`` gave 0.833 LSB at slow_cold and 1.38 LSB at slow_cold_high, but 1.64 LSB at typical and fast_hot and 2.03 LSB at fast_hot_low (ff, 1.08 V, 85 C), and the longer layout took the drawn block's least loop margin at slow_cold to 53.7 degrees (``summing_alone``). The second attempt added the cascode of Main loops on the drawn ladder, which gave 1.881, 0.833 and 1.453 LSB at typical, slow_cold and fast_hot in the sign-off run of commit d3a640f (48, 961, 177, 831, 308, 702, 440 and 571 at typical, 62, 983, 193, 851, 325, 719, 456 and 588 at slow_cold, 44, 959, 175, 828, 304, 697, 435 and 567 at fast_hot). On the same circuit (``runs/crossings.toml``) the crossings give 1.404 LSB at slow_cold_high, 1.049 at fast_hot_low, 1.547 at typical_wcs, 0.499 at typical_bcs, 0.833 at slow_cold_bcs and 3.881 LSB at fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). The row holds at the sign-off corners, but typical keeps only 0.12 LSB, and fast_hot_wcs misses with 31, 944, 159, 816, 291, 687, 423 and 556, an offset of -19.7 LSB and the levels from 0.44 to 0.59 V 2.4 to 3.9 LSB above the line. The next paragraph traces that bow as far as the terminals. The circuit before the ``vt`` store was not run at that crossing. Only the one order of levels above has been run. ``convert`` gives 1.056, 0.611 and 1.611 LSB at typical, slow_cold and fast_hot.
+   With the ``vt`` store alone (first attempt), ``readout`` gave 0.833 LSB at slow_cold and 1.38 LSB at slow_cold_high, but 1.64 LSB at typical and fast_hot and 2.03 LSB at fast_hot_low (ff, 1.08 V, 85 C), and the longer layout took the drawn block's least loop margin at slow_cold to 53.7 degrees (``summing_alone``). The second attempt added the cascode of Main loops on the drawn ladder, which gave 1.881, 0.833 and 1.453 LSB at typical, slow_cold and fast_hot in the sign-off run of commit d3a640f (48, 961, 177, 831, 308, 702, 440 and 571 at typical, 62, 983, 193, 851, 325, 719, 456 and 588 at slow_cold, 44, 959, 175, 828, 304, 697, 435 and 567 at fast_hot). On the same circuit (``runs/crossings.toml``) the crossings give 1.404 LSB at slow_cold_high, 1.049 at fast_hot_low, 1.547 at typical_wcs, 0.499 at typical_bcs, 0.833 at slow_cold_bcs and 3.881 LSB at fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). The row holds at the sign-off corners, but typical keeps only 0.12 LSB, and fast_hot_wcs misses with 31, 944, 159, 816, 291, 687, 423 and 556, an offset of -19.7 LSB and the levels from 0.44 to 0.59 V 2.4 to 3.9 LSB above the line. The next paragraph narrows that bow down to the terminals. The circuit before the ``vt`` store was not run at that crossing. Only the one order of levels above has been run. ``convert`` gives 1.056, 0.611 and 1.611 LSB at typical, slow_cold and fast_hot.
 
-   Scratch runs of commit b07e20e trace the bow at fast_hot_wcs and the 1.88 LSB at typical to OUT minus DUMP at the strobes, and not to the level before. A copy of ``readout`` that converts 0.5157 V after 0.13 V, after itself and after 0.67 V, and 0.2071 V after 0.13 V and after 0.67 V, gives 687 and 159 after every one of them at fast_hot_wcs, the codes of ``readout``, and 700 to 702 and 179 at typical. With the cascode of commit 5c6196f it gives the same codes within 1 LSB at fast_hot_wcs and within 2 LSB at typical (702 for 0.5157 V every time). The parts ahead of the summing node are straight at that crossing: ``half`` lies within 13 uV of the line through its ends, and ``vi_dc`` gives an INL of 0.11 LSB. The deck of ``linearity`` at fast_hot (sample 7) puts the ladder with its summing node within 0.55 LSB of the line through codes 31 and 944 at the eight codes. In that deck, though, OUT raised by 300 uV alone moves OUT's current by 0.7 to 3.1 LSB, most where the legs split between the two terminals, so each 100 uV between the terminals is worth up to 1 LSB. In the converter at fast_hot_wcs OUT minus DUMP reaches 397 uV, of either sign, at the strobes of bits 7 to 0 (212 uV RMS), and 1.9 mV at the first strobe after DUMP's auto-zero, against about 90 uV at typical. Within one conversion of 0.5157 V it changed from -195 to +212 uV between two trials eight codes apart. So both misses belong to the row ``terminal``. What sets OUT minus DUMP at the late strobes was not found. Two parts were ruled out in the same copy at fast_hot_wcs and at typical: with ``vt`` from an ideal source at two thirds of ``avdd``, and with the OUT cascode's drain held at a fixed voltage and its current copied into ``cmp`` by a controlled source, the codes moved by 2 LSB at most, and OUT minus DUMP at the strobes of bits 7 to 0 kept its size: at fast_hot_wcs a worst of 421 and 441 uV and an RMS of 217 and 215 uV against 397 and 212 uV, and at typical 106 and 73 uV and 56 and 48 uV against 89 and 52 uV. Within one conversion of 0.5157 V at fast_hot_wcs OUT follows the direction of the last trial step more than its size: it sat 44, 107 and 134 uV above ``vt`` after the downward steps of 128, 32 and 8 codes, and 212 to 227 uV after every upward step, from 256 codes down to 1.
+   Scratch runs of commit b07e20e show that the bow at fast_hot_wcs and the 1.88 LSB at typical do not come from the level before, and point to OUT minus DUMP at the strobes. A copy of ``readout`` that converts 0.5157 V after 0.13 V, after itself and after 0.67 V, and 0.2071 V after 0.13 V and after 0.67 V, gives 687 and 159 after every one of them at fast_hot_wcs, the codes of ``readout``, and 700 to 702 and 179 at typical. With the cascode of commit 5c6196f it gives the same codes within 1 LSB at fast_hot_wcs and within 2 LSB at typical (702 for 0.5157 V every time). The parts ahead of the summing node are straight at that crossing: ``half`` lies within 13 uV of the line through its ends, and ``vi_dc`` gives an INL of 0.11 LSB. The deck of ``linearity`` at fast_hot (sample 7) puts the ladder with its summing node within 0.55 LSB of the line through codes 31 and 944 at the eight codes. In that deck, though, OUT raised by 300 uV alone moves OUT's current by 0.7 to 3.1 LSB, most where the legs split between the two terminals, so each 100 uV between the terminals is worth up to 1 LSB. In the converter at fast_hot_wcs OUT minus DUMP reaches 397 uV, of either sign, at the strobes of bits 7 to 0 (212 uV RMS), and 1.9 mV at the first strobe after DUMP's auto-zero, against about 90 uV at typical. Within one conversion of 0.5157 V it changed from -195 to +212 uV between two trials eight codes apart. That points both misses to the row ``terminal``; the sensitivity was run at fast_hot only, and no run with ideal terminals was made in the converter. What sets OUT minus DUMP at the late strobes was not found. Two parts were ruled out in the same copy at fast_hot_wcs and at typical: with ``vt`` from an ideal source at two thirds of ``avdd``, and with the OUT cascode's drain held at a fixed voltage and its current copied into ``cmp`` by a controlled source, the codes moved by 2 LSB at most, and OUT minus DUMP at the strobes of bits 7 to 0 kept its size: at fast_hot_wcs a worst of 421 and 441 uV and an RMS of 217 and 215 uV against 397 and 212 uV, and at typical 106 and 73 uV and 56 and 48 uV against 89 and 52 uV. Within one conversion of 0.5157 V at fast_hot_wcs OUT follows the direction of the last trial step more than its size: it sat 44, 107 and 134 uV above ``vt`` after the downward steps of 128, 32 and 8 codes, and 212 to 227 uV after every upward step, from 256 codes down to 1.
 
    The same runs measured the bleed of the ``vt`` stores. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moves by 160 uV at typical and 340 uV at fast_hot_wcs against its hold store in 1.5 us. Both ``vt`` stores move alike, within 15 uV, so OUT minus DUMP keeps none of it. The circuit without the bleed gave the same codes at fast_hot_wcs, and ``convert`` at typical gave 207.6 uV between the terminals and 1.056 LSB, as with it.
 
