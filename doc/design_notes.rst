@@ -272,13 +272,20 @@ Level error in a multiplexed readout
 
    Scratch copies of ``readout`` at slow_cold, with the schematic summing node and one part made ideal at a time, located the cause. With ``vt`` from an ideal source the level error fell to 1.24 LSB, and with both terminals held ideally to 0.6 LSB, while an ideal A loop left it at 2.36 LSB. ``vt`` comes from the reference through 67 kohm and 2 pF, a time constant of 130 ns. The OUT and DUMP OTAs kick it by about 5 mV at each code step, and at F1 it was still 0.4 mV off. The auxiliary pair compared the store with the ``vt`` of the moment, so each store kept that moment's error of ``vt``, which depends on the previous code. In ``autozero`` at slow_cold OUT's store moved by 761 uV with the code of the conversion before the phase, and by 252 uV with an ideal ``vt``.
 
-   The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. A 0.15 um by 40 um NMOS with its gate at ``avdd`` defines ``vt_held`` at DC. It was meant to give several hundred Mohm, but operating points with 1 mV across it give 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), so with the 3 pF store it pulls ``vt_held`` 4 to 12 % of the way to ``vt`` in one 2 us conversion, which the hold store, with no such path, does not follow. What that adds between the terminals is in the last paragraph of this note. ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
+   The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. Like the hold store, ``vt_held`` has no DC path, and the benches that need an operating point in conversion hold it at its auto-zeroed voltage (see Bleed on the ``vt`` stores). ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
 
    With the ``vt`` store alone (first attempt), ``readout`` gave 0.833 LSB at slow_cold and 1.38 LSB at slow_cold_high, but 1.64 LSB at typical and fast_hot and 2.03 LSB at fast_hot_low (ff, 1.08 V, 85 C), and the longer layout took the drawn block's least loop margin at slow_cold to 53.7 degrees (``summing_alone``). The second attempt added the cascode of Main loops on the drawn ladder, which gave 1.881, 0.833 and 1.453 LSB at typical, slow_cold and fast_hot in the sign-off run of commit d3a640f (48, 961, 177, 831, 308, 702, 440 and 571 at typical, 62, 983, 193, 851, 325, 719, 456 and 588 at slow_cold, 44, 959, 175, 828, 304, 697, 435 and 567 at fast_hot). On the same circuit (``runs/crossings.toml``) the crossings give 1.404 LSB at slow_cold_high, 1.049 at fast_hot_low, 1.547 at typical_wcs, 0.499 at typical_bcs, 0.833 at slow_cold_bcs and 3.881 LSB at fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). The row holds at the sign-off corners, but typical keeps only 0.12 LSB, and fast_hot_wcs misses with 31, 944, 159, 816, 291, 687, 423 and 556, an offset of -19.7 LSB and the levels from 0.44 to 0.59 V 2.4 to 3.9 LSB above the line. The next paragraph narrows that bow down to the terminals. The circuit before the ``vt`` store was not run at that crossing. Only the one order of levels above has been run. ``convert`` gives 1.056, 0.611 and 1.611 LSB at typical, slow_cold and fast_hot.
 
    Scratch runs of commit b07e20e show that the bow at fast_hot_wcs and the 1.88 LSB at typical do not come from the level before, and point to OUT minus DUMP at the strobes. A copy of ``readout`` that converts 0.5157 V after 0.13 V, after itself and after 0.67 V, and 0.2071 V after 0.13 V and after 0.67 V, gives 687 and 159 after every one of them at fast_hot_wcs, the codes of ``readout``, and 700 to 702 and 179 at typical. With the cascode of commit 5c6196f it gives the same codes within 1 LSB at fast_hot_wcs and within 2 LSB at typical (702 for 0.5157 V every time). The parts ahead of the summing node are straight at that crossing: ``half`` lies within 13 uV of the line through its ends, and ``vi_dc`` gives an INL of 0.11 LSB. The deck of ``linearity`` at fast_hot (sample 7) puts the ladder with its summing node within 0.55 LSB of the line through codes 31 and 944 at the eight codes. In that deck, though, OUT raised by 300 uV alone moves OUT's current by 0.7 to 3.1 LSB, most where the legs split between the two terminals, so each 100 uV between the terminals is worth up to 1 LSB. In the converter at fast_hot_wcs OUT minus DUMP reaches 397 uV, of either sign, at the strobes of bits 7 to 0 (212 uV RMS), and 1.9 mV at the first strobe after DUMP's auto-zero, against about 90 uV at typical. Within one conversion of 0.5157 V it changed from -195 to +212 uV between two trials eight codes apart. That points both misses to the row ``terminal``; the sensitivity was run at fast_hot only, and no run with ideal terminals was made in the converter. What sets OUT minus DUMP at the late strobes was not found. Two parts were ruled out in the same copy at fast_hot_wcs and at typical: with ``vt`` from an ideal source at two thirds of ``avdd``, and with the OUT cascode's drain held at a fixed voltage and its current copied into ``cmp`` by a controlled source, the codes moved by 2 LSB at most, and OUT minus DUMP at the strobes of bits 7 to 0 kept its size: at fast_hot_wcs a worst of 421 and 441 uV and an RMS of 217 and 215 uV against 397 and 212 uV, and at typical 106 and 73 uV and 56 and 48 uV against 89 and 52 uV. Within one conversion of 0.5157 V at fast_hot_wcs OUT follows the direction of the last trial step more than its size: it sat 44, 107 and 134 uV above ``vt`` after the downward steps of 128, 32 and 8 codes, and 212 to 227 uV after every upward step, from 256 codes down to 1.
 
-   The same runs measured the bleed of the ``vt`` stores. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moves by 160 uV at typical and 340 uV at fast_hot_wcs against its hold store in 1.5 us. Both ``vt`` stores move alike, within 15 uV, so OUT minus DUMP keeps none of it. The circuit without the bleed gave the same codes at fast_hot_wcs, and ``convert`` at typical gave 207.6 uV between the terminals and 1.056 LSB, as with it.
+
+Bleed on the ``vt`` stores
+   Until commit 2cc0a27 each ``vt`` store had a 0.15 um by 40 um NMOS to ``vt`` with its gate at ``avdd``, to define it at DC. Operating points with 1 mV across it gave 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), where several hundred Mohm were meant. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moved toward it. Both stores move alike, but not at the same time: OUT and DUMP are zeroed in turn, so at every strobe one store is one conversion older than the other. ``readout_span`` converts eight levels in equal steps from 0.13 to 0.7 V and gave 44, 1008, 183, 871, 319, 735, 457 and 595 at fast_hot (2.501 LSB) and 48, 1014, 185, 876, 323, 737, 462 and 600 at typical (1.952 LSB), on commit 2cc0a27 with the bench added. A scratch copy with the stores, ``vt``, the gates and the terminals saved showed the difference of each store pair moving by -350 to -540 uV at fast_hot and -160 to -320 uV at typical between the conversion after its phase and the next. In the warm-up conversions of 0.13 V at fast_hot, OUT minus DUMP at the strobes of bits 8 to 0 was -42 to -222 uV after OUT's phase and -35 to +113 uV after DUMP's.
+
+   The bleed is gone, and the benches that find an operating point in conversion (``linearity``, ``comparator_noise``, ``loop_drawn``, ``loop_summing``, ``summing_alone``) hold the ``vt`` stores as they hold the hold stores. In the same scratch copy without the bleed each store pair's difference moves by 8 uV or less between those two conversions at fast_hot, and the warm-up conversions of 0.13 V give OUT minus DUMP of -111 to +34 uV at those strobes, the two phases within 20 uV of each other strobe by strobe. The codes did not change at fast_hot or at typical, so the bleed did not set the level error of ``readout_span``.
+
+Terminal offset in conversion
+   The level error of ``readout_span`` at fast_hot comes from a difference between the terminals that the conversion adds to their DC difference. The DC transfer of ``linearity``'s deck on nominal devices at fast_hot (scratch, ``--samples 0``, without the bleed) puts the six inner levels of ``readout_span`` within 0.59 LSB of the line through the end codes, and 0.5371 V at 733.59 where the converter gives 735. In that deck OUT minus DUMP runs from -147 uV at code 0 through 4 uV at 512 to 155 uV at 1023, from the OTAs' finite gain. At the strobes of bits 3 to 0 of the measured conversions, where the trial code lies within 15 codes of the result, the difference lies 53 to 188 uV above its DC value at the result, after either phase: for 0.5371 V it is 194 to 199 uV against 58 uV at code 735. The stores do not end their phases where the DC auto-zero puts them. The DC operating points give -6293 uV for OUT's store pair and -6283 uV for DUMP's, and the conversion leaves -6554 to -6739 uV and -5926 to -6008 uV, which raises OUT by about 45 uV and lowers DUMP by about 40 uV through the ratio of 8. DUMP's store still moves 130 uV in the last 8 ns of its phase. Not fixed: the ``readout_span`` row stays listed.
 
 Summing node layout
 -------------------

@@ -15,7 +15,7 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 ## Results
 
-Each figure names its bench and corner. Every figure below comes from the sign-off run of commit d3a640f on a clean clone (`.ci/run`), and later commits change no circuit or bench. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
+Each figure names its bench and corner. Every figure below comes from the sign-off run of commit d3a640f on a clean clone (`.ci/run`). Later commits changed no circuit until the vt stores lost their bleed, whose figures are in the design notes (Bleed on the vt stores) until its sign-off run replaces these. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | View | Status |
 |---|---|---|---|---|---|
