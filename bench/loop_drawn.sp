@@ -44,10 +44,9 @@ vstore_out_oc0 store_out_oc0 0 0.3
 rstore_out_oc0 store_out_oc0 xsum_oc0.hold_out 1e15
 vstore_dump_oc0 store_dump_oc0 0 0.3
 rstore_dump_oc0 store_dump_oc0 xsum_oc0.hold_dump 1e15
-vstore_vt_out_oc0 store_vt_out_oc0 0 0.3
-rstore_vt_out_oc0 store_vt_out_oc0 xsum_oc0.vt_out 1e15
-vstore_vt_dump_oc0 store_vt_dump_oc0 0 0.3
-rstore_vt_dump_oc0 store_vt_dump_oc0 xsum_oc0.vt_dump 1e15
+* The vt stores have no DC path in conversion, so each copy ties them to its vt with 10 Mohm.
+rstore_vt_out_oc0 xsum_oc0.vt_out vt_oc0 10meg
+rstore_vt_dump_oc0 xsum_oc0.vt_dump vt_oc0 10meg
 
 * DUMP main loop at code 0, held input at 0.1 V
 vcode_dc0 code_source_dc0 0 0
@@ -77,10 +76,8 @@ vstore_out_dc0 store_out_dc0 0 0.3
 rstore_out_dc0 store_out_dc0 xsum_dc0.hold_out 1e15
 vstore_dump_dc0 store_dump_dc0 0 0.3
 rstore_dump_dc0 store_dump_dc0 xsum_dc0.hold_dump 1e15
-vstore_vt_out_dc0 store_vt_out_dc0 0 0.3
-rstore_vt_out_dc0 store_vt_out_dc0 xsum_dc0.vt_out 1e15
-vstore_vt_dump_dc0 store_vt_dump_dc0 0 0.3
-rstore_vt_dump_dc0 store_vt_dump_dc0 xsum_dc0.vt_dump 1e15
+rstore_vt_out_dc0 xsum_dc0.vt_out vt_dc0 10meg
+rstore_vt_dump_dc0 xsum_dc0.vt_dump vt_dc0 10meg
 
 * OUT main loop at code 1023, held input at 0.7 V
 vcode_oc1 code_source_oc1 0 0
@@ -110,10 +107,8 @@ vstore_out_oc1 store_out_oc1 0 0.3
 rstore_out_oc1 store_out_oc1 xsum_oc1.hold_out 1e15
 vstore_dump_oc1 store_dump_oc1 0 0.3
 rstore_dump_oc1 store_dump_oc1 xsum_oc1.hold_dump 1e15
-vstore_vt_out_oc1 store_vt_out_oc1 0 0.3
-rstore_vt_out_oc1 store_vt_out_oc1 xsum_oc1.vt_out 1e15
-vstore_vt_dump_oc1 store_vt_dump_oc1 0 0.3
-rstore_vt_dump_oc1 store_vt_dump_oc1 xsum_oc1.vt_dump 1e15
+rstore_vt_out_oc1 xsum_oc1.vt_out vt_oc1 10meg
+rstore_vt_dump_oc1 xsum_oc1.vt_dump vt_oc1 10meg
 
 * DUMP main loop at code 1023, held input at 0.7 V
 vcode_dc1 code_source_dc1 0 0
@@ -143,32 +138,21 @@ vstore_out_dc1 store_out_dc1 0 0.3
 rstore_out_dc1 store_out_dc1 xsum_dc1.hold_out 1e15
 vstore_dump_dc1 store_dump_dc1 0 0.3
 rstore_dump_dc1 store_dump_dc1 xsum_dc1.hold_dump 1e15
-vstore_vt_out_dc1 store_vt_out_dc1 0 0.3
-rstore_vt_out_dc1 store_vt_out_dc1 xsum_dc1.vt_out 1e15
-vstore_vt_dump_dc1 store_vt_dump_dc1 0 0.3
-rstore_vt_dump_dc1 store_vt_dump_dc1 xsum_dc1.vt_dump 1e15
+rstore_vt_out_dc1 xsum_dc1.vt_out vt_dc1 10meg
+rstore_vt_dump_dc1 xsum_dc1.vt_dump vt_dc1 10meg
 
 .control
 * Auto-zero OUT at code 0 and DUMP at code 1023 by operating points, and hold each store
-* and each vt store
 alter vaz_out dc = $&vdd_level
 op
 let held = v(xsum_oc0.hold_out)
 set stored_out_oc0 = "$&held"
-let held = v(xsum_oc0.vt_out)
-set stored_vt_out_oc0 = "$&held"
 let held = v(xsum_dc0.hold_out)
 set stored_out_dc0 = "$&held"
-let held = v(xsum_dc0.vt_out)
-set stored_vt_out_dc0 = "$&held"
 let held = v(xsum_oc1.hold_out)
 set stored_out_oc1 = "$&held"
-let held = v(xsum_oc1.vt_out)
-set stored_vt_out_oc1 = "$&held"
 let held = v(xsum_dc1.hold_out)
 set stored_out_dc1 = "$&held"
-let held = v(xsum_dc1.vt_out)
-set stored_vt_out_dc1 = "$&held"
 alter vaz_out dc = 0
 alter vaz_dump dc = $&vdd_level
 alter vcode_oc0 dc = $&vdd_level
@@ -178,57 +162,33 @@ alter vcode_dc1 dc = $&vdd_level
 op
 let held = v(xsum_oc0.hold_dump)
 set stored_dump_oc0 = "$&held"
-let held = v(xsum_oc0.vt_dump)
-set stored_vt_dump_oc0 = "$&held"
 let held = v(xsum_dc0.hold_dump)
 set stored_dump_dc0 = "$&held"
-let held = v(xsum_dc0.vt_dump)
-set stored_vt_dump_dc0 = "$&held"
 let held = v(xsum_oc1.hold_dump)
 set stored_dump_oc1 = "$&held"
-let held = v(xsum_oc1.vt_dump)
-set stored_vt_dump_oc1 = "$&held"
 let held = v(xsum_dc1.hold_dump)
 set stored_dump_dc1 = "$&held"
-let held = v(xsum_dc1.vt_dump)
-set stored_vt_dump_dc1 = "$&held"
 alter vaz_dump dc = 0
 alter vcode_oc0 dc = 0
 alter vstore_out_oc0 dc = $stored_out_oc0
 alter vstore_dump_oc0 dc = $stored_dump_oc0
 alter rstore_out_oc0 = 1
 alter rstore_dump_oc0 = 1
-alter vstore_vt_out_oc0 dc = $stored_vt_out_oc0
-alter vstore_vt_dump_oc0 dc = $stored_vt_dump_oc0
-alter rstore_vt_out_oc0 = 1
-alter rstore_vt_dump_oc0 = 1
 alter vcode_dc0 dc = 0
 alter vstore_out_dc0 dc = $stored_out_dc0
 alter vstore_dump_dc0 dc = $stored_dump_dc0
 alter rstore_out_dc0 = 1
 alter rstore_dump_dc0 = 1
-alter vstore_vt_out_dc0 dc = $stored_vt_out_dc0
-alter vstore_vt_dump_dc0 dc = $stored_vt_dump_dc0
-alter rstore_vt_out_dc0 = 1
-alter rstore_vt_dump_dc0 = 1
 alter vcode_oc1 dc = $&vdd_level
 alter vstore_out_oc1 dc = $stored_out_oc1
 alter vstore_dump_oc1 dc = $stored_dump_oc1
 alter rstore_out_oc1 = 1
 alter rstore_dump_oc1 = 1
-alter vstore_vt_out_oc1 dc = $stored_vt_out_oc1
-alter vstore_vt_dump_oc1 dc = $stored_vt_dump_oc1
-alter rstore_vt_out_oc1 = 1
-alter rstore_vt_dump_oc1 = 1
 alter vcode_dc1 dc = $&vdd_level
 alter vstore_out_dc1 dc = $stored_out_dc1
 alter vstore_dump_dc1 dc = $stored_dump_dc1
 alter rstore_out_dc1 = 1
 alter rstore_dump_dc1 = 1
-alter vstore_vt_out_dc1 dc = $stored_vt_out_dc1
-alter vstore_vt_dump_dc1 dc = $stored_vt_dump_dc1
-alter rstore_vt_out_dc1 = 1
-alter rstore_vt_dump_dc1 = 1
 op
 let ladder_current_ua = i(vtop_oc0)*1e6
 print ladder_current_ua

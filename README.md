@@ -15,12 +15,14 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 ## Results
 
-Each figure names its bench and corner. Every figure below comes from the sign-off run of commit d3a640f on a clean clone (`.ci/run`). Later commits changed no circuit until the vt stores lost their bleed, whose figures are in the design notes (Bleed on the vt stores) until its sign-off run replaces these. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
+Each figure names its bench and corner. Every figure below comes from the sign-off run of commit d3a640f on a clean clone (`.ci/run`). Commit 5b6bc07 removed the bleed of the `vt` stores; the rows that name it come from its sign-off run, and the design notes (Bleed on the vt stores) and `signoff/pending` carry its other changed figures. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | View | Status |
 |---|---|---|---|---|---|
-| Level error of eight DC levels | 2 LSB | 1.056, 0.611, 1.611 LSB | `convert` | extracted core | met |
-| Level error of eight levels in a multiplexed readout, after a supply ramp | 2 LSB | 1.881, 0.833, 1.453 LSB | `readout` | extracted core | met |
+| Level error of eight DC levels (5b6bc07) | 2 LSB | 1.056, 0.611, 1.944 LSB | `convert` | extracted core | met |
+| Level error of eight levels in a multiplexed readout, after a supply ramp (5b6bc07) | 2 LSB | 1.237, 0.833, 1.094 LSB | `readout` | extracted core | met |
+| Level error of eight levels in equal steps from 0.13 to 0.7 V, after a supply ramp (5b6bc07) | 2 LSB | 1.073 LSB at typical, 2.501 LSB at fast_hot | `readout_span` | extracted core | not met at fast_hot |
+| The same from 0.1 to 0.67 V at slow_cold (5b6bc07) | 2 LSB | 1.213 LSB | `readout_span_low` | extracted core | met |
 | Supply current, typical | 0.85 mA | 0.838 mA, with 20.45 uA for the logic from the flow's power report | `convert` | extracted core | met |
 | Offset, gain error (untrimmed, nominal devices, not bound) | | -2.83 LSB and -0.72 %, +10.83 LSB and -0.07 %, -6.83 LSB and -0.72 % | `convert` | extracted core | reported |
 | DNL, 8 samples | 0.9 LSB | 0.15 to 0.54 LSB at slow_cold, 1.58 to 2.14 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
