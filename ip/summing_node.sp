@@ -132,10 +132,10 @@ xsw_vt vt_held az_n vt avdd sg13_lv_pmos w=8u l=0.13u ng=2
 * the hold switch's twin, so their charge cancels between the stores
 xdummy_vt vt_held az_l vt_held avdd sg13_lv_pmos w=4u l=0.13u
 xvt_store vt_held vss cap_cmim w=44u l=44u
-* 3 pF, the hold store's twin. Like the hold store it has no DC path, so the pair's two
-* stores leak alike. A bleed to vt moved each vt store toward the live vt by up to 0.5 mV
-* in the two conversions between its phases, and since OUT and DUMP are zeroed in turn,
-* the older store put up to 0.3 mV between the terminals in every second conversion.
+* 3 pF, the hold store's twin. Like the hold store it has no DC path, so the two stores
+* leak alike, and the pair's difference moves by 8 uV or less in the conversion between
+* its phases at fast_hot. OUT and DUMP are zeroed in turn, so a path to the live vt here
+* would leave the older pair further off in every second conversion.
 
 * main input switches
 xsw_in in_sense az_d sense avdd sg13_lv_pmos w=1u l=0.13u
