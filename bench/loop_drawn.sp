@@ -140,6 +140,12 @@ vstore_dump_dc1 store_dump_dc1 0 0.3
 rstore_dump_dc1 store_dump_dc1 xsum_dc1.hold_dump 1e15
 rstore_vt_out_dc1 xsum_dc1.vt_out vt_dc1 10meg
 rstore_vt_dump_dc1 xsum_dc1.vt_dump vt_dc1 10meg
+* Start the eight vt stores at the divider's two thirds of avdd; without it DUMP's
+* auto-zero operating point fails at slow_cold
+.nodeset v(xsum_oc0.vt_out)={2*vdd/3} v(xsum_oc0.vt_dump)={2*vdd/3}
+.nodeset v(xsum_dc0.vt_out)={2*vdd/3} v(xsum_dc0.vt_dump)={2*vdd/3}
+.nodeset v(xsum_oc1.vt_out)={2*vdd/3} v(xsum_oc1.vt_dump)={2*vdd/3}
+.nodeset v(xsum_dc1.vt_out)={2*vdd/3} v(xsum_dc1.vt_dump)={2*vdd/3}
 
 .control
 * Auto-zero OUT at code 0 and DUMP at code 1023 by operating points, and hold each store

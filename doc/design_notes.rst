@@ -282,7 +282,7 @@ Level error in a multiplexed readout
 Bleed on the ``vt`` stores
    Until commit 2cc0a27 each ``vt`` store had a 0.15 um by 40 um NMOS to ``vt`` with its gate at ``avdd``, to define it at DC. Operating points with 1 mV across it gave 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), where several hundred Mohm were meant. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moved toward it. Both stores move alike, but not at the same time: OUT and DUMP are zeroed in turn, so at every strobe one store is one conversion older than the other. ``readout_span`` converts eight levels in equal steps from 0.13 to 0.7 V and gave 44, 1008, 183, 871, 319, 735, 457 and 595 at fast_hot (2.501 LSB) and 48, 1014, 184, 876, 323, 737, 462 and 600 at typical (1.952 LSB), on commit 2cc0a27 with the bench added. A scratch copy with the stores, ``vt``, the gates and the terminals saved showed the difference of each store pair moving by -350 to -540 uV at fast_hot and -160 to -320 uV at typical between the conversion after its phase and the next. In the warm-up conversions of 0.13 V at fast_hot, OUT minus DUMP at the strobes of bits 8 to 0 was -42 to -222 uV after OUT's phase and -35 to +113 uV after DUMP's.
 
-   The bleed is gone. ``linearity`` and ``comparator_noise`` hold the ``vt`` stores at their auto-zeroed voltages as they hold the hold stores, and ``loop_summing``, ``summing_alone`` and ``loop_drawn`` tie them to ``vt`` with 10 Mohm. Held like ``linearity``'s, ``loop_drawn`` lost its first operating point at typical in the sign-off run of commit 5b6bc07 ("Transient op failed"); tied, it gives 61.95 and 57.19 degrees at typical and fast_hot but loses an operating point at slow_cold (``signoff sim``, commit 0fffe99). An operating point that holds at every corner is not found yet, and ``summing_margin_drawn`` is listed. In the same scratch copy without the bleed each store pair's difference moves by 8 uV or less between those two conversions at fast_hot, and the warm-up conversions of 0.13 V give OUT minus DUMP of -111 to +34 uV at those strobes, the two phases within 20 uV of each other strobe by strobe. The sign-off run of commit 5b6bc07, without the bleed, gives the same codes at fast_hot (2.501 LSB) and 185 for 0.2114 V at typical (1.073 LSB), so the bleed did not set the miss at fast_hot. In the same run ``readout`` gives 1.237, 0.833 and 1.094 LSB and ``convert`` 1.056, 0.611 and 1.944 LSB at typical, slow_cold and fast_hot, ``readout_span_low`` 1.213 LSB at slow_cold, and ``terminal`` 224.9, 198.5 and 305.1 uV.
+   The bleed is gone. ``linearity`` and ``comparator_noise`` hold the ``vt`` stores at their auto-zeroed voltages as they hold the hold stores, and ``loop_summing``, ``summing_alone`` and ``loop_drawn`` tie them to ``vt`` with 10 Mohm. Held like ``linearity``'s, ``loop_drawn`` lost its first operating point at typical in the sign-off run of commit 5b6bc07 ("Transient op failed"); tied, it lost DUMP's auto-zero operating point at slow_cold (commit 0fffe99), where gmin and source stepping both failed. A nodeset of the eight ``vt`` stores at two thirds of ``avdd`` mends it: 61.95, 58.78 and 57.19 degrees at typical, slow_cold and fast_hot (``signoff sim``, one corner a run). In the same scratch copy without the bleed each store pair's difference moves by 8 uV or less between those two conversions at fast_hot, and the warm-up conversions of 0.13 V give OUT minus DUMP of -111 to +34 uV at those strobes, the two phases within 20 uV of each other strobe by strobe. The sign-off run of commit 5b6bc07, without the bleed, gives the same codes at fast_hot (2.501 LSB) and 185 for 0.2114 V at typical (1.073 LSB), so the bleed did not set the miss at fast_hot. In the same run ``readout`` gives 1.237, 0.833 and 1.094 LSB and ``convert`` 1.056, 0.611 and 1.944 LSB at typical, slow_cold and fast_hot, ``readout_span_low`` 1.213 LSB at slow_cold, and ``terminal`` 224.9, 198.5 and 305.1 uV.
 
 Terminal offset in conversion
    The level error of ``readout_span`` at fast_hot comes from a difference between the terminals that the conversion adds to their DC difference. The DC transfer of ``linearity``'s deck on nominal devices at fast_hot (scratch, ``--samples 0``, without the bleed) puts the six inner levels of ``readout_span`` within 0.59 LSB of the line through the end codes, and 0.5371 V at 733.59 where the converter gives 735. In that deck OUT minus DUMP runs from -147 uV at code 0 through 4 uV at 512 to 155 uV at 1023, from the OTAs' finite gain. At the strobes of bits 3 to 0 of the measured conversions, where the trial code lies within 15 codes of the result, the difference lies 53 to 188 uV above its DC value at the result, after either phase: for 0.5371 V it is 194 to 199 uV against 58 uV at code 735. The stores do not end their phases where the DC auto-zero puts them. The DC operating points give -6293 uV for OUT's store pair and -6283 uV for DUMP's, and the conversion leaves -6554 to -6739 uV and -5926 to -6008 uV, which raises OUT by about 45 uV and lowers DUMP by about 40 uV through the ratio of 8. DUMP's store still moves 130 uV in the last 8 ns of its phase, with its gate falling at 14 to 17 mV/us. Both gates end their phases 6.5 to 8.5 mV below their DC auto-zero values, and ``cmp`` sits at 0.41 V in OUT's phase where the DC auto-zero has 0.34 V. Which of these sets the stores' offset was not separated. Not fixed: the ``readout_span`` row stays listed.

@@ -30,7 +30,7 @@ Each figure names its bench and corner. Every figure below comes from the sign-o
 | DNL of the drawn ladder alone, 8 samples | 0.9 LSB | 0.25 to 0.71, 0.07 to 0.58, 1.58 to 1.96 LSB | `ladder_alone` | extracted | not met at fast_hot |
 | Summing-node phase margin | 55 deg | 63.3, 59.5, 60.7 deg | `loop_summing` | schematic cascodes | met |
 | Summing-node phase margin, drawn block | 55 deg | 62.2, 57.1, 58.6 deg | `summing_alone` | extracted | met |
-| Summing-node main loops on the drawn ladder | 55 deg | 61.9, 58.7, 57.2 deg (d3a640f) | `loop_drawn` | extracted core | listed: since 5b6bc07 the bench loses an operating point at one corner |
+| Summing-node main loops on the drawn ladder | 55 deg | 61.95, 58.78, 57.19 deg (`signoff sim` of the commit that adds the nodeset) | `loop_drawn` | extracted core | met |
 | V-I phase margin | 55 deg | 79.4, 81.5, 76.9 deg | `loop_vi` | schematic | met |
 | Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference` | schematic | met |
 | Start-up after a 10 us ramp | 5 us | 0, 0, 0 us | `startup` | schematic | met |
