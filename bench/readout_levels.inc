@@ -63,6 +63,9 @@ ceoc eoc 0 10f
 
 xadc vin vref clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc avdd dvdd 0 katladdersar
 
+* KLU factors the extracted core's matrix faster than Sparse
+.option klu
+
 .control
 set num_threads=1
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
@@ -71,7 +74,10 @@ save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * Run the ramp, the reset, twelve conversions and the last eoc
 let stop = start + 12*(12*per) + 1.7*per
 echo "readout: supply ramp, release, four warm-up conversions and eight levels"
-tran 1n $&stop
+* Steps up to 10 ns and the KLU solver (.option klu above) gave the same codes as
+* steps up to 1 ns with the Sparse solver in readout at typical, in 35 minutes
+* instead of 52; the 1 ns step sets only the output grid
+tran 1n $&stop 0 10n
 
 let half = vddd/2
 let conv = 12*per

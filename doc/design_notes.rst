@@ -287,6 +287,9 @@ Bleed on the ``vt`` stores
 Terminal offset in conversion
    The level error of ``readout_span`` at fast_hot comes from a difference between the terminals that the conversion adds to their DC difference. The DC transfer of ``linearity``'s deck on nominal devices at fast_hot (scratch, ``--samples 0``, without the bleed) puts the six inner levels of ``readout_span`` within 0.59 LSB of the line through the end codes, and 0.5371 V at 733.59 where the converter gives 735. In that deck OUT minus DUMP runs from -147 uV at code 0 through 4 uV at 512 to 155 uV at 1023, from the OTAs' finite gain. At the strobes of bits 3 to 0 of the measured conversions, where the trial code lies within 15 codes of the result, the difference lies 53 to 188 uV above its DC value at the result, after either phase: for 0.5371 V it is 194 to 199 uV against 58 uV at code 735. The stores do not end their phases where the DC auto-zero puts them. The DC operating points give -6293 uV for OUT's store pair and -6283 uV for DUMP's, and the conversion leaves -6554 to -6739 uV and -5926 to -6008 uV, which raises OUT by about 45 uV and lowers DUMP by about 40 uV through the ratio of 8. DUMP's store still moves 130 uV in the last 8 ns of its phase, with its gate falling at 14 to 17 mV/us. Both gates end their phases 6.5 to 8.5 mV below their DC auto-zero values, and ``cmp`` sits at 0.41 V in OUT's phase where the DC auto-zero has 0.34 V. Which of these sets the stores' offset was not separated. Not fixed: the ``readout_span`` row stays listed.
 
+Sign-off run time
+   The sign-off run of commit b080948 did not end within CI's two hours: its spec check alone took 5968 s and its faults 940 s. The ten converter runs (``convert`` at three corners, ``convert_fast``, ``readout`` at three, ``readout_span`` at two and ``readout_span_low``) take 43 to 53 minutes each with every core busy, and on eight cores two of them start only when others end. Their time goes into the events of each conversion, not its length: ``convert_fast`` simulates half of ``convert``'s time in nearly the same minutes. In a scratch copy of ``readout`` at typical on commit 5b6bc07's circuit, steps up to 1 ns gave 98,218 time points in 51.6 minutes, steps up to 10 ns 74,649 in 45.9, the KLU solver with 1 ns steps 39.5, and both 35.2 minutes, with the same eight codes each time. ``convert_levels.inc`` and ``readout_levels.inc`` now use both. The same trial on ``hold`` changed its held INL from 0.033 LSB to 0.043 and 0.145 LSB at steps up to 1 and 0.4 ns, so ``hold`` keeps its 0.1 ns steps.
+
 Summing node layout
 -------------------
 
