@@ -288,7 +288,7 @@ Terminal offset in conversion
    The level error of ``readout_span`` at fast_hot comes from a difference between the terminals that the conversion adds to their DC difference. The DC transfer of ``linearity``'s deck on nominal devices at fast_hot (scratch, ``--samples 0``, without the bleed) puts the six inner levels of ``readout_span`` within 0.59 LSB of the line through the end codes, and 0.5371 V at 733.59 where the converter gives 735. In that deck OUT minus DUMP runs from -147 uV at code 0 through 4 uV at 512 to 155 uV at 1023, from the OTAs' finite gain. At the strobes of bits 3 to 0 of the measured conversions, where the trial code lies within 15 codes of the result, the difference lies 53 to 188 uV above its DC value at the result, after either phase: for 0.5371 V it is 194 to 199 uV against 58 uV at code 735. The stores do not end their phases where the DC auto-zero puts them. The DC operating points give -6293 uV for OUT's store pair and -6283 uV for DUMP's, and the conversion leaves -6554 to -6739 uV and -5926 to -6008 uV, which raises OUT by about 45 uV and lowers DUMP by about 40 uV through the ratio of 8. DUMP's store still moves 130 uV in the last 8 ns of its phase, with its gate falling at 14 to 17 mV/us. Both gates end their phases 6.5 to 8.5 mV below their DC auto-zero values, and ``cmp`` sits at 0.41 V in OUT's phase where the DC auto-zero has 0.34 V. Which of these sets the stores' offset was not separated. Not fixed: the ``readout_span`` row stays listed.
 
 Sign-off run time
-   The sign-off run of commit b080948 did not end within CI's two hours: its spec check alone took 5968 s and its faults 940 s. The ten converter runs (``convert`` at three corners, ``convert_fast``, ``readout`` at three, ``readout_span`` at two and ``readout_span_low``) take 43 to 53 minutes each with every core busy, and on eight cores two of them start only when others end. Their time goes into the events of each conversion, not its length: ``convert_fast`` simulates half of ``convert``'s time in nearly the same minutes. In a scratch copy of ``readout`` at typical on commit 5b6bc07's circuit, steps up to 1 ns gave 98,218 time points in 51.6 minutes, steps up to 10 ns 74,649 in 45.9, the KLU solver with 1 ns steps 39.5, and both 35.2 minutes, with the same eight codes each time. ``convert_levels.inc`` and ``readout_levels.inc`` now use both. The same trial on ``hold`` changed its held INL from 0.033 LSB to 0.043 and 0.145 LSB at steps up to 1 and 0.4 ns, so ``hold`` keeps its 0.1 ns steps.
+   The sign-off run of commit b080948 did not end within CI's two hours: its spec check alone took 5968 s and its faults 940 s. The ten converter runs (``convert`` at three corners, ``convert_fast``, ``readout`` at three, ``readout_span`` at two and ``readout_span_low``) take 43 to 53 minutes each with every core busy, and on eight cores two of them start only when others end. Their time goes into the events of each conversion, not its length: ``convert_fast`` simulates half of ``convert``'s time in nearly the same minutes. In a scratch copy of ``readout`` at typical on commit 5b6bc07's circuit, steps up to 1 ns gave 98,218 time points in 51.6 minutes, steps up to 10 ns 74,649 in 45.9, the KLU solver with 1 ns steps 39.5, and both 35.2 minutes, with the same eight codes each time. ``convert_levels.inc`` and ``readout_levels.inc`` now use both. In the CI run of commit 2a428c1 the converter runs took 38 to 42 minutes, the spec check 4752 s, the faults 811 s and the whole run 98 minutes, and all ten converter runs gave the level errors of the CI run of commit 5b6bc07; the codes were compared for ``readout`` and ``readout_span`` at typical and are the same. Even so the last two converter runs started only after 39 minutes and ran on two cores for the last 17, so ``.ci/run`` now starts a quarter more jobs than there are cores; a full run with that has not been timed. The same trial on ``hold`` changed its held INL from 0.033 LSB to 0.043 and 0.145 LSB at steps up to 1 and 0.4 ns, so ``hold`` keeps its 0.1 ns steps.
 
 Summing node layout
 -------------------
@@ -313,20 +313,19 @@ Wiring
    ===============  =======  ==============================================
 
 Results
-   From ``signoff run signoff/summing_node.toml`` on commit d3a640f:
+   From ``signoff run signoff/summing_node.toml`` in the CI run of commit 2a428c1:
 
    ===============================  ==============================================
    Item                             Result
    ===============================  ==============================================
-   Area                             902.5 um by 117.7 um, 106,236 um2
+   Area                             819.8 um by 117.7 um, 96,503 um2
    DRC, kit's KLayout deck          no violation
-   LVS, Magic and netgen            match, 135 devices and 68 nets after merging
-   Wiring capacitance               4.01 pF in all, 95 fF on ``out``, 100 fF on
-                                    ``dump``, 132 fF on ``cmp``, 103 fF on
+   LVS, Magic and netgen            match, 123 devices and 10 ports
+   Wiring capacitance               3.82 pF in all, 96 fF on ``out``, 100 fF on
+                                    ``dump``, 130 fF on ``cmp``, 103 fF on
                                     ``node_a``, 98 and 82 fF on the OUT and
                                     DUMP cascode gates, 57 fF on each hold
-                                    store, 73 and 69 fF on the OUT and DUMP
-                                    ``vt`` stores
+                                    store, 56 fF on each ``vt`` store
    ===============================  ==============================================
 
    The area is well above the plan's share of the summing node (0.08 mm2 for the ladder and summing node, of which the ladder takes 43,600 um2). The row is as tall as the 72 um A reference resistor and the 64 um single-finger OTA cascodes, while most devices are 10 to 16 um tall, so much of the row above them holds only stubs and capacitors.
