@@ -52,16 +52,12 @@ vaz_dump az_dump_source 0 {vdd}
 raz_out az_out_source az_out 1k
 raz_dump az_dump_source az_dump 1k
 
-* Hold the auto-zero stores and the vt stores at their auto-zeroed voltages in conversion.
+* Hold the auto-zero stores at their auto-zeroed voltages in conversion.
 * An open store has no DC path, so .noise could not find its operating point.
 vstore_out store_out 0 0.3
 vstore_dump store_dump 0 0.3
 rstore_out store_out xsum.hold_out 1e15
 rstore_dump store_dump xsum.hold_dump 1e15
-vstore_vt_out store_vt_out 0 0.3
-vstore_vt_dump store_vt_dump 0 0.3
-rstore_vt_out store_vt_out xsum.vt_out 1e15
-rstore_vt_dump store_vt_dump xsum.vt_dump 1e15
 
 * held input, halved, at the decision level of the code
 vhalf half_source 0 0.2
@@ -124,17 +120,11 @@ repeat 2
   alter vaz_dump dc = 1.3
   alter rstore_out = 1e15
   alter rstore_dump = 1e15
-  alter rstore_vt_out = 1e15
-  alter rstore_vt_dump = 1e15
   op
   let held = v(xsum.hold_out)
   set stored_out = "$&held"
   let held = v(xsum.hold_dump)
   set stored_dump = "$&held"
-  let held = v(xsum.vt_out)
-  set stored_vt_out = "$&held"
-  let held = v(xsum.vt_dump)
-  set stored_vt_dump = "$&held"
   let held = v(avdd) - 0.25
   set integrator = "$&held"
   echo stored $stored_out $stored_dump cmp $&v(cmp) out $&v(out) dump $&v(dump)
@@ -142,12 +132,8 @@ repeat 2
   * Switch to conversion with the stores held
   alter vstore_out dc = $stored_out
   alter vstore_dump dc = $stored_dump
-  alter vstore_vt_out dc = $stored_vt_out
-  alter vstore_vt_dump dc = $stored_vt_dump
   alter rstore_out = 1
   alter rstore_dump = 1
-  alter rstore_vt_out = 1
-  alter rstore_vt_dump = 1
   alter vaz_out dc = 0
   alter vaz_dump dc = 0
   alter vpa dc = $integrator

@@ -59,12 +59,11 @@ xadc vin vref clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc avdd dvdd 0 katladders
 
 * start state
 * The logic drives track and both auto-zero switches low at the operating point,
-* so the hold node, half and the four auto-zero stores sit on capacitors with no
+* so the hold node, half and the two auto-zero stores sit on capacitors with no
 * DC path. Start them at their running values, or the operating point has no
 * defined solution and fails at slow_cold.
 .ic v(xadc.hold)=0.67 v(xadc.half)=0.335
 + v(xadc.xsumming_node.hold_out)={2*vdd/3} v(xadc.xsumming_node.hold_dump)={2*vdd/3}
-+ v(xadc.xsumming_node.vt_out)={2*vdd/3} v(xadc.xsumming_node.vt_dump)={2*vdd/3}
 
 * KLU factors the extracted core's matrix faster than Sparse
 .option klu

@@ -57,16 +57,12 @@ vaz_dump az_dump_source 0 0
 raz_out az_out_source az_out 1k
 raz_dump az_dump_source az_dump 1k
 
-* Hold the auto-zero stores and the vt stores at the voltages that auto-zero leaves on them.
+* Hold the auto-zero stores at the voltages that auto-zero leaves on them.
 * An open store has no DC path, so the sweep could not find its operating points.
 vstore_out store_out 0 0.3
 vstore_dump store_dump 0 0.3
 rstore_out store_out xsum.hold_out 1e15
 rstore_dump store_dump xsum.hold_dump 1e15
-vstore_vt_out store_vt_out 0 0.3
-vstore_vt_dump store_vt_dump 0 0.3
-rstore_vt_out store_vt_out xsum.vt_out 1e15
-rstore_vt_dump store_vt_dump xsum.vt_dump 1e15
 
 * strobe high, the preamp in reset
 vstrobe strobe_source 0 {vdd}
@@ -94,16 +90,12 @@ alter vcode dc = 0
 op
 let held = v(xsum.hold_out)
 set stored_out = "$&held"
-let held = v(xsum.vt_out)
-set stored_vt_out = "$&held"
 alter vaz_out dc = 0
 alter vaz_dump dc = 1.3
 alter vcode dc = 1023
 op
 let held = v(xsum.hold_dump)
 set stored_dump = "$&held"
-let held = v(xsum.vt_dump)
-set stored_vt_dump = "$&held"
 echo stored_out = $stored_out
 echo stored_dump = $stored_dump
 
@@ -111,12 +103,8 @@ echo stored_dump = $stored_dump
 alter vaz_dump dc = 0
 alter vstore_out dc = $stored_out
 alter vstore_dump dc = $stored_dump
-alter vstore_vt_out dc = $stored_vt_out
-alter vstore_vt_dump dc = $stored_vt_dump
 alter rstore_out = 1
 alter rstore_dump = 1
-alter rstore_vt_out = 1
-alter rstore_vt_dump = 1
 * Step whole codes. A sweep in half codes, with the inputs moving linearly between
 * codes, lost its operating point at code 896 in sample 3 at slow_cold, after a
 * point where every input that moved sat near mid-supply.

@@ -44,9 +44,6 @@ vstore_out_oc0 store_out_oc0 0 0.3
 rstore_out_oc0 store_out_oc0 xsum_oc0.hold_out 1e15
 vstore_dump_oc0 store_dump_oc0 0 0.3
 rstore_dump_oc0 store_dump_oc0 xsum_oc0.hold_dump 1e15
-* The vt stores have no DC path in conversion, so each copy ties them to its vt with 10 Mohm.
-rstore_vt_out_oc0 xsum_oc0.vt_out vt_oc0 10meg
-rstore_vt_dump_oc0 xsum_oc0.vt_dump vt_oc0 10meg
 
 * DUMP main loop at code 0, held input at 0.1 V
 vcode_dc0 code_source_dc0 0 0
@@ -76,8 +73,6 @@ vstore_out_dc0 store_out_dc0 0 0.3
 rstore_out_dc0 store_out_dc0 xsum_dc0.hold_out 1e15
 vstore_dump_dc0 store_dump_dc0 0 0.3
 rstore_dump_dc0 store_dump_dc0 xsum_dc0.hold_dump 1e15
-rstore_vt_out_dc0 xsum_dc0.vt_out vt_dc0 10meg
-rstore_vt_dump_dc0 xsum_dc0.vt_dump vt_dc0 10meg
 
 * OUT main loop at code 1023, held input at 0.7 V
 vcode_oc1 code_source_oc1 0 0
@@ -107,8 +102,6 @@ vstore_out_oc1 store_out_oc1 0 0.3
 rstore_out_oc1 store_out_oc1 xsum_oc1.hold_out 1e15
 vstore_dump_oc1 store_dump_oc1 0 0.3
 rstore_dump_oc1 store_dump_oc1 xsum_oc1.hold_dump 1e15
-rstore_vt_out_oc1 xsum_oc1.vt_out vt_oc1 10meg
-rstore_vt_dump_oc1 xsum_oc1.vt_dump vt_oc1 10meg
 
 * DUMP main loop at code 1023, held input at 0.7 V
 vcode_dc1 code_source_dc1 0 0
@@ -138,14 +131,6 @@ vstore_out_dc1 store_out_dc1 0 0.3
 rstore_out_dc1 store_out_dc1 xsum_dc1.hold_out 1e15
 vstore_dump_dc1 store_dump_dc1 0 0.3
 rstore_dump_dc1 store_dump_dc1 xsum_dc1.hold_dump 1e15
-rstore_vt_out_dc1 xsum_dc1.vt_out vt_dc1 10meg
-rstore_vt_dump_dc1 xsum_dc1.vt_dump vt_dc1 10meg
-* Start the eight vt stores at the divider's two thirds of avdd; without it DUMP's
-* auto-zero operating point fails at slow_cold
-.nodeset v(xsum_oc0.vt_out)={2*vdd/3} v(xsum_oc0.vt_dump)={2*vdd/3}
-.nodeset v(xsum_dc0.vt_out)={2*vdd/3} v(xsum_dc0.vt_dump)={2*vdd/3}
-.nodeset v(xsum_oc1.vt_out)={2*vdd/3} v(xsum_oc1.vt_dump)={2*vdd/3}
-.nodeset v(xsum_dc1.vt_out)={2*vdd/3} v(xsum_dc1.vt_dump)={2*vdd/3}
 
 .control
 * Auto-zero OUT at code 0 and DUMP at code 1023 by operating points, and hold each store

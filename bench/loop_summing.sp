@@ -70,10 +70,6 @@ rvt_a vt_src vt_a 67k
 cvt_a vt_a 0 2p
 xreg_out_a sense_a out_a cmp_a vt_a az_off hold_out_a hold_out_a held_vt_out_a nbias_a pbias_a avdd 0 regulated_cascode
 xreg_dump_a dump_a dump_a dl_a vt_a az_off hold_dump_a hold_dump_a held_vt_dump_a nbias_a pbias_a avdd 0 regulated_cascode held_side=64u
-* The vt stores have no DC path in conversion, so each copy ties them to its vt with
-* 10 Mohm, as it ties the hold stores to their terminals.
-rvt_held_out_a held_vt_out_a vt_a 10meg
-rvt_held_dump_a held_vt_dump_a vt_a 10meg
 rbreak_a out_a sense_a 10meg
 cbreak_a sense_a inject_a 1
 vinject_a inject_a 0 dc 0 ac 1
@@ -98,8 +94,6 @@ rvt_b vt_src vt_b 67k
 cvt_b vt_b 0 2p
 xreg_out_b out_b out_b cmp_b vt_b az_off hold_out_b hold_out_b held_vt_out_b nbias_b pbias_b avdd 0 regulated_cascode
 xreg_dump_b sense_b dump_b dl_b vt_b az_off hold_dump_b hold_dump_b held_vt_dump_b nbias_b pbias_b avdd 0 regulated_cascode held_side=64u
-rvt_held_out_b held_vt_out_b vt_b 10meg
-rvt_held_dump_b held_vt_dump_b vt_b 10meg
 rbreak_b dump_b sense_b 10meg
 cbreak_b sense_b inject_b 1
 vinject_b inject_b 0 dc 0 ac 1
@@ -124,8 +118,6 @@ rvt_c vt_src vt_c 67k
 cvt_c vt_c 0 2p
 xreg_out_c out_c out_c cmp_c vt_c az_on hold_out_c aux_c held_vt_out_c nbias_c pbias_c avdd 0 regulated_cascode
 xreg_dump_c dump_c dump_c dl_c vt_c az_off hold_dump_c hold_dump_c held_vt_dump_c nbias_c pbias_c avdd 0 regulated_cascode held_side=64u
-rvt_held_out_c held_vt_out_c vt_c 10meg
-rvt_held_dump_c held_vt_dump_c vt_c 10meg
 rbreak_c hold_out_c aux_c 10meg
 cbreak_c aux_c inject_c 1
 vinject_c inject_c 0 dc 0 ac 1
@@ -149,8 +141,6 @@ rvt_d vt_src vt_d 67k
 cvt_d vt_d 0 2p
 xreg_out_d out_d out_d cmp_d vt_d az_off hold_out_d hold_out_d held_vt_out_d nbias_d pbias_d avdd 0 regulated_cascode
 xreg_dump_d dump_d dump_d dl_d vt_d az_on hold_dump_d aux_d held_vt_dump_d nbias_d pbias_d avdd 0 regulated_cascode held_side=64u
-rvt_held_out_d held_vt_out_d vt_d 10meg
-rvt_held_dump_d held_vt_dump_d vt_d 10meg
 rbreak_d hold_dump_d aux_d 10meg
 cbreak_d aux_d inject_d 1
 vinject_d inject_d 0 dc 0 ac 1

@@ -2,15 +2,17 @@
 .param vddd={vdd}
 
 * conversion timing at 6 MHz
-* The supplies ramp over 10 us and reset is released 0.5 us later. The release
-* is synchronised at the second rising clock edge after it, which is R0 of
-* conversion 0. Conversions 0 to 3 settle the auto-zero stores with eoc low,
-* and conversions 4 to 11 are measured.
+* The supplies ramp over 10 us and reset is released 0.5 us later. clk first
+* rises clk_phase periods after the ramp starts, a share that the including
+* deck sets. The release is synchronised at the second rising clock edge after
+* it, which is R0 of conversion 0. Conversions 0 to 3 settle the auto-zero
+* stores with eoc low, and conversions 4 to 11 are measured.
 .param per={1/6meg}
 .param conv={12*per}
 .param ramp=10u
 .param release={ramp+0.5u}
-.param start={(floor(release/per-0.5)+2.5)*per}
+.param first_edge={clk_phase*per}
+.param start={(floor((release-first_edge)/per)+2)*per+first_edge}
 .csparam per={per}
 .csparam start={start}
 .csparam vddd={vddd}
@@ -20,7 +22,7 @@ vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {ramp} {vddd})
 
 * clock through 50 ohm and reset through 1 kohm, with 1 ns edges
-vclk clk_source 0 pulse(0 {vddd} {per/2} 1n 1n {per/2-1n} {per})
+vclk clk_source 0 pulse(0 {vddd} {first_edge} 1n 1n {per/2-1n} {per})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release} 0 {release+1n} {vddd})
 rrst rst_source rst_n 1k

@@ -272,7 +272,7 @@ Level error in a multiplexed readout
 
    Scratch copies of ``readout`` at slow_cold, with the schematic summing node and one part made ideal at a time, located the cause. With ``vt`` from an ideal source the level error fell to 1.24 LSB, and with both terminals held ideally to 0.6 LSB, while an ideal A loop left it at 2.36 LSB. ``vt`` comes from the reference through 67 kohm and 2 pF, a time constant of 130 ns. The OUT and DUMP OTAs kick it by about 5 mV at each code step, and at F1 it was still 0.4 mV off. The auxiliary pair compared the store with the ``vt`` of the moment, so each store kept that moment's error of ``vt``, which depends on the previous code. In ``autozero`` at slow_cold OUT's store moved by 761 uV with the code of the conversion before the phase, and by 252 uV with an ideal ``vt``.
 
-   The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. Like the hold store, ``vt_held`` has no DC path, and the benches that need an operating point in conversion hold it at its auto-zeroed voltage (see Bleed on the ``vt`` stores). ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
+   The auxiliary pair's second input is now a store of ``vt`` (``vt_held``), a twin of the hold store sampled through a twin of its switch in the same phase, so the error of ``vt`` at the end of the phase lies on both stores and cancels in their difference, which is what the pair amplifies. A bleed to ``vt`` defines ``vt_held`` at DC (see Bleed on the ``vt`` stores). ``autozero`` now judges the difference of the two stores. At slow_cold that difference moved by 87 uV on OUT and 13.5 uV on DUMP with the previous code (scratch).
 
    With the ``vt`` store alone (first attempt), ``readout`` gave 0.833 LSB at slow_cold and 1.38 LSB at slow_cold_high, but 1.64 LSB at typical and fast_hot and 2.03 LSB at fast_hot_low (ff, 1.08 V, 85 C), and the longer layout took the drawn block's least loop margin at slow_cold to 53.7 degrees (``summing_alone``). The second attempt added the cascode of Main loops on the drawn ladder, which gave 1.881, 0.833 and 1.453 LSB at typical, slow_cold and fast_hot in the sign-off run of commit d3a640f (48, 961, 177, 831, 308, 702, 440 and 571 at typical, 62, 983, 193, 851, 325, 719, 456 and 588 at slow_cold, 44, 959, 175, 828, 304, 697, 435 and 567 at fast_hot). On the same circuit (``runs/crossings.toml``) the crossings give 1.404 LSB at slow_cold_high, 1.049 at fast_hot_low, 1.547 at typical_wcs, 0.499 at typical_bcs, 0.833 at slow_cold_bcs and 3.881 LSB at fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). The row holds at the sign-off corners, but typical keeps only 0.12 LSB, and fast_hot_wcs misses with 31, 944, 159, 816, 291, 687, 423 and 556, an offset of -19.7 LSB and the levels from 0.44 to 0.59 V 2.4 to 3.9 LSB above the line. The next paragraph narrows that bow down to the terminals. The circuit before the ``vt`` store was not run at that crossing. Only the one order of levels above has been run. ``convert`` gives 1.056, 0.611 and 1.611 LSB at typical, slow_cold and fast_hot.
 
@@ -280,15 +280,25 @@ Level error in a multiplexed readout
 
 
 Bleed on the ``vt`` stores
-   Until commit 2cc0a27 each ``vt`` store had a 0.15 um by 40 um NMOS to ``vt`` with its gate at ``avdd``, to define it at DC. Operating points with 1 mV across it gave 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), where several hundred Mohm were meant. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moved toward it. Both stores move alike, but not at the same time: OUT and DUMP are zeroed in turn, so at every strobe one store is one conversion older than the other. ``readout_span`` converts eight levels in equal steps from 0.13 to 0.7 V and gave 44, 1008, 183, 871, 319, 735, 457 and 595 at fast_hot (2.501 LSB) and 48, 1014, 184, 876, 323, 737, 462 and 600 at typical (1.952 LSB), on commit 2cc0a27 with the bench added. A scratch copy with the stores, ``vt``, the gates and the terminals saved showed the difference of each store pair moving by -350 to -540 uV at fast_hot and -160 to -320 uV at typical between the conversion after its phase and the next. In the warm-up conversions of 0.13 V at fast_hot, OUT minus DUMP at the strobes of bits 8 to 0 was -42 to -222 uV after OUT's phase and -35 to +113 uV after DUMP's.
+   Each ``vt`` store has a 0.15 um by 40 um NMOS to ``vt`` with its gate at ``avdd``, which defines it at DC. Operating points with 1 mV across it gave 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), where several hundred Mohm were meant. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moves toward it. OUT and DUMP are zeroed in turn, so at every strobe one store is one conversion older than the other. A scratch copy of ``readout_span`` on commit 2cc0a27 with the stores saved showed the difference of each store pair moving by -350 to -540 uV at fast_hot and -160 to -320 uV at typical between the conversion after its phase and the next, and by 8 uV or less without the bleed.
 
-   The bleed is gone. ``linearity`` and ``comparator_noise`` hold the ``vt`` stores at their auto-zeroed voltages as they hold the hold stores, and ``loop_summing``, ``summing_alone`` and ``loop_drawn`` tie them to ``vt`` with 10 Mohm. Held like ``linearity``'s, ``loop_drawn`` lost its first operating point at typical in the sign-off run of commit 5b6bc07 ("Transient op failed"); tied, it lost DUMP's auto-zero operating point at slow_cold (commit 0fffe99), where gmin and source stepping both failed. A nodeset of the eight ``vt`` stores at two thirds of ``avdd`` mends it: 61.95, 58.78 and 57.19 degrees at typical, slow_cold and fast_hot (``signoff sim``, one corner a run). In the same scratch copy without the bleed each store pair's difference moves by 8 uV or less between those two conversions at fast_hot, and the warm-up conversions of 0.13 V give OUT minus DUMP of -111 to +34 uV at those strobes, the two phases within 20 uV of each other strobe by strobe. The sign-off run of commit 5b6bc07, without the bleed, gives the same codes at fast_hot (2.501 LSB) and 185 for 0.2114 V at typical (1.073 LSB), so the bleed did not set the miss at fast_hot. In the same run ``readout`` gives 1.237, 0.833 and 1.094 LSB and ``convert`` 1.056, 0.611 and 1.944 LSB at typical, slow_cold and fast_hot, ``readout_span_low`` 1.213 LSB at slow_cold, and ``terminal`` 224.9, 198.5 and 305.1 uV.
+   Commit 5b6bc07 removed the bleed for the miss of ``readout_span`` at fast_hot (Terminal offset in conversion), and the codes there stayed the same (2.501 LSB). Without the bleed the ``vt`` stores had no DC path and started from wherever the supply ramp and reset left them, and the benches needed help for their operating points: ``linearity`` and ``comparator_noise`` held the ``vt`` stores at their auto-zeroed voltages, ``loop_summing`` and ``summing_alone`` tied them to ``vt`` with 10 Mohm, and ``loop_drawn`` needed both the ties and a nodeset at two thirds of ``avdd`` (commit 3e61858). At ss, 1.32 V, -20 C the four conversions after reset then no longer settled the stores: with ``clk`` first rising a quarter period into the ramp, the third and fourth reported conversions read 2 codes away from what the same levels gave later in the same run. ``readout_quarter`` and the row ``readout_slow_cold_high`` keep that case. The bleed is back, with its layout (902.5 um by 117.7 um), and the five benches are back to their decks of commit 2cc0a27.
+
+   ``signoff sim`` applies ``--at vdd=1.32`` to ``avdd`` alone: the corner's ``vddd`` comes last in the deck and overrides the deck's own ``vddd = vdd``, so the first runs of ``readout_quarter`` at slow_cold with ``--at vdd=1.32`` ran the logic, ``clk`` and ``rst_n`` at 1.08 V and gave 1.93 LSB without the bleed (49, 967, 182, 835, 312, 704, 441, 574), with steps up to 10 ns and up to 1 ns, with KLU and with Sparse alike. The row therefore sets ``vddd`` too.
 
 Terminal offset in conversion
-   The level error of ``readout_span`` at fast_hot comes from a difference between the terminals that the conversion adds to their DC difference. The DC transfer of ``linearity``'s deck on nominal devices at fast_hot (scratch, ``--samples 0``, without the bleed) puts the six inner levels of ``readout_span`` within 0.59 LSB of the line through the end codes, and 0.5371 V at 733.59 where the converter gives 735. In that deck OUT minus DUMP runs from -147 uV at code 0 through 4 uV at 512 to 155 uV at 1023, from the OTAs' finite gain. At the strobes of bits 3 to 0 of the measured conversions, where the trial code lies within 15 codes of the result, the difference lies 53 to 188 uV above its DC value at the result, after either phase: for 0.5371 V it is 194 to 199 uV against 58 uV at code 735. The stores do not end their phases where the DC auto-zero puts them. The DC operating points give -6293 uV for OUT's store pair and -6283 uV for DUMP's, and the conversion leaves -6554 to -6739 uV and -5926 to -6008 uV, which raises OUT by about 45 uV and lowers DUMP by about 40 uV through the ratio of 8. DUMP's store still moves 130 uV in the last 8 ns of its phase, with its gate falling at 14 to 17 mV/us. Both gates end their phases 6.5 to 8.5 mV below their DC auto-zero values, and ``cmp`` sits at 0.41 V in OUT's phase where the DC auto-zero has 0.34 V. Which of these sets the stores' offset was not separated. Not fixed: the ``readout_span`` row stays listed.
+   The level error of ``readout_span`` at fast_hot comes from a difference between the terminals that the conversion adds to their DC difference. The DC transfer of ``linearity``'s deck on nominal devices at fast_hot (scratch, ``--samples 0``, without the bleed) puts the six inner levels of ``readout_span`` within 0.59 LSB of the line through the end codes, and 0.5371 V at 733.59 where the converter gives 735. In that deck OUT minus DUMP runs from -147 uV at code 0 through 4 uV at 512 to 155 uV at 1023, from the OTAs' finite gain. At the strobes of bits 3 to 0 of the measured conversions, where the trial code lies within 15 codes of the result, the difference lies 53 to 188 uV above its DC value at the result, after either phase: for 0.5371 V it is 194 to 199 uV against 58 uV at code 735. The stores do not end their phases where the DC auto-zero puts them. The DC operating points give -6293 uV for OUT's store pair and -6283 uV for DUMP's, and the conversion leaves -6554 to -6739 uV and -5926 to -6008 uV, which raises OUT by about 45 uV and lowers DUMP by about 40 uV through the ratio of 8. DUMP's store still moves 130 uV in the last 8 ns of its phase, with its gate falling at 14 to 17 mV/us. Both gates end their phases 6.5 to 8.5 mV below their DC auto-zero values, and ``cmp`` sits at 0.41 V in OUT's phase where the DC auto-zero has 0.34 V. Which of these sets the stores' offset was not separated by that analysis.
+
+   Three attempts were made, each judged by ``readout_span`` at fast_hot, where the row binds and misses:
+
+   1. The bleed's removal (commit 5b6bc07): 2.501 LSB, the same codes as with the bleed. Not kept, because without the bleed the first reported conversions at ss, 1.32 V, -20 C are not settled (Bleed on the ``vt`` stores).
+   2. Auto-zero from R0 to F1 (250 ns) instead of F0 to F1, with the bleed, so the zeroed terminal's auxiliary loop takes the step to the auto-zero code itself and has half as long again to settle: 44, 1008, 182, 871, 319, 734, 456 and 595, 1.501 LSB (scratch, steps up to 1 ns and up to 10 ns alike). It separates the causes: ``autozero`` (its phases moved to R0) left OUT's and DUMP's stores 0.9 and 7.0 uV from their settled values at typical and 8.6 and 10.8 uV at slow_cold, where the phase from F0 left 34 to 113 uV (sign-off run of commit d3a640f), so the stores' offset came from settling within the phase. It also gave 1.666 LSB at typical and 0.499 LSB for ``readout`` at typical, but ``convert`` at fast_hot gave 44, 636, 160, 771, 332, 959, 500 and 891, 2.611 LSB against 1.611 LSB with the phase from F0, and ``readout_quarter`` at ss, 1.32 V, 85 C 2.547 LSB. ``convert`` is a row that holds, so the change was not kept. Within the phase from R0 ``cmp`` also rose above ``out`` during the step to the auto-zero code (``autozero``, 30 mV at typical), which the phase from F0 does not see.
+   3. DUMP's phase alone from R0 to F1, OUT's from F0 to F1 as before, since DUMP's store was the one still moving at the end of its phase: ATTEMPT3.
+
+   The auxiliary pair at twice its width and tail, for a faster auxiliary loop, took ``loop_summing``'s auto-zero loops to 42.9, 36.6 and 43.1 degrees at typical, slow_cold and fast_hot against 55, so it was not run in the converter. Not fixed: the ``readout_span`` row stays listed with 2.501 LSB at fast_hot.
 
 Sign-off run time
-   The sign-off run of commit b080948 did not end within CI's two hours: its spec check alone took 5968 s and its faults 940 s. The ten converter runs (``convert`` at three corners, ``convert_fast``, ``readout`` at three, ``readout_span`` at two and ``readout_span_low``) take 43 to 53 minutes each with every core busy, and on eight cores two of them start only when others end. Their time goes into the events of each conversion, not its length: ``convert_fast`` simulates half of ``convert``'s time in nearly the same minutes. In a scratch copy of ``readout`` at typical on commit 5b6bc07's circuit, steps up to 1 ns gave 98,218 time points in 51.6 minutes, steps up to 10 ns 74,649 in 45.9, the KLU solver with 1 ns steps 39.5, and both 35.2 minutes, with the same eight codes each time. ``convert_levels.inc`` and ``readout_levels.inc`` now use both. In the CI run of commit 2a428c1 the converter runs took 38 to 42 minutes, the spec check 4752 s, the faults 811 s and the whole run 98 minutes, and all ten converter runs gave the level errors of the CI run of commit 5b6bc07; the codes were compared for ``readout`` and ``readout_span`` at typical and are the same. Even so the last two converter runs started only after 39 minutes and ran on two cores for the last 17, so ``.ci/run`` now starts a quarter more jobs than there are cores; a full run with that has not been timed. The same trial on ``hold`` changed its held INL from 0.033 LSB to 0.043 and 0.145 LSB at steps up to 1 and 0.4 ns, so ``hold`` keeps its 0.1 ns steps.
+   The sign-off run of commit b080948 did not end within CI's two hours: its spec check alone took 5968 s and its faults 940 s. The ten converter runs (``convert`` at three corners, ``convert_fast``, ``readout`` at three, ``readout_span`` at two and ``readout_span_low``) take 43 to 53 minutes each with every core busy, and on eight cores two of them start only when others end. Their time goes into the events of each conversion, not its length: ``convert_fast`` simulates half of ``convert``'s time in nearly the same minutes. In a scratch copy of ``readout`` at typical on commit 5b6bc07's circuit, steps up to 1 ns gave 98,218 time points in 51.6 minutes, steps up to 10 ns 74,649 in 45.9, the KLU solver with 1 ns steps 39.5, and both 35.2 minutes, with the same eight codes each time. ``convert_levels.inc`` and ``readout_levels.inc`` now use both. In the CI run of commit 2a428c1 the converter runs took 38 to 42 minutes, the spec check 4752 s, the faults 811 s and the whole run 98 minutes, and all ten converter runs gave the level errors of the CI run of commit 5b6bc07; the codes were compared for ``readout`` and ``readout_span`` at typical and are the same. Even so the last two converter runs started only after 39 minutes and ran on two cores for the last 17, so ``.ci/run`` now starts a quarter more jobs than there are cores. The CI run of commit c3001c6 took about 85 minutes, its spec check 4214 s and its faults 495 s. The same trial on ``hold`` changed its held INL from 0.033 LSB to 0.043 and 0.145 LSB at steps up to 1 and 0.4 ns, so ``hold`` keeps its 0.1 ns steps.
 
 Summing node layout
 -------------------
@@ -547,6 +557,9 @@ DUMP's store after one phase
 
 No figure at ss
    At slow_cold_high and slow_cold_bcs, ``autozero`` stops without a figure, because the phase that follows a conversion ending on code 1023 pushes OUT's store 18.0 and 19.1 mV from its settled value, further than the bench's 15 mV start. The bench stops in the same way at slow_cold on this commit (16.8 mV against a 15.3 mV start), although the README's table gives 12.2 uV there for commit a1e2077. From the 25 mV start OUT meets the row with 60.2 and 108 uV. At 1.08 V, though, both stores still move by 0.60 and 0.49 mV in the last 10 ns of a phase at slow_cold_bcs, and by 0.76 and 0.25 mV at slow_cold, against the plan's 10 uV, so the residue there is read from a store that has not settled. At 1.32 V (slow_cold_high) they move by 17 and 101 uV. A scratch run of ``autozero_wide`` at slow_cold_bcs with the cascode gates saved shows the cause. The step from code 1023 to 0 at R0 pulls ``out`` 97 mV below ``vt`` and pushes ``dump`` 58 mV above it, and at F0, 78 ns later, ``out`` is still 13 mV low and ``dump`` 30 mV high. OUT's store is then switched onto a terminal that is still recovering, follows it to 18 mV above its settled value 70 ns into the phase, and is still falling at F1. The main loops at ss and 1.08 V are too slow to absorb a full-scale code step before F0, which the timing assumes. A cure needs a faster main loop or a later phase, which is not a small change of one block, so the case stays open.
+
+Level error at the crossings
+   ``readout_quarter`` is ``readout`` with ``clk`` first rising a quarter period after the supplies start to ramp. On the summing node with the ``vt`` stores' bleed (the circuit of commit d3a640f, scratch runs of ``signoff sim runs/crossings.toml readout_quarter``, steps up to 10 ns) it gives 1.665 LSB at slow_hot_low (ss, 1.08 V, 85 C, wcs), 3.216 LSB at slow_hot_high (ss, 1.32 V, 85 C, wcs: 51, 967, 183, 833, 312, 704, 444 and 575), 1.167 LSB at fast_cold_high (ff, 1.32 V, -20 C, bcs), 0.951 LSB at fast_cold_low (ff, 1.08 V, -20 C, bcs) and 1.049 LSB at fast_hot_low. The row ``readout_slow_cold_high`` runs it at ss, 1.32 V, -20 C in sign-off, and ``readout`` covers slow_cold and fast_hot. slow_hot_high misses 2 LSB and is listed; its cause was not analysed.
 
 Figures without a row
    At fast_hot_low ``cmp`` falls to 0.091 V under the overload, the lowest of all runs (0.156 V at fast_hot), with no wrong decision. The reference's output source for ``I_ref`` has 11.2 kohm of output resistance at slow_cold_bcs, where it carries 128.6 uA with 0.176 V across it, below the 0.2 V of the budget, and 23.5 kohm at fast_hot_low, against 38.8 kohm at slow_cold. The V-I converter's INL is highest at slow_cold_bcs (0.196 LSB). The figures of ``ladder_dc`` lie within those of the three sign-off corners.

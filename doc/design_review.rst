@@ -208,10 +208,15 @@ The plan was reviewed before any circuit was designed. Each reviewer worked conc
      - Those statements now say nominal devices, and mismatch can clip either end.
      - Not simulated; ``signoff/pending`` row ``offset_gain_mismatch``.
    * - 40
-     - Levels from 0.13 to 0.7 V gave 2.50 LSB at fast_hot; a bleed on each ``vt`` store put up to 0.3 mV between the terminals in alternate conversions.
+     - Levels from 0.13 to 0.7 V gave 2.50 LSB at fast_hot; the stores do not settle within their auto-zero phase.
      - serious
-     - Bleed removed. A terminal offset of about 100 uV remains; not fixed.
+     - Not fixed; three attempts were not kept.
      - ``readout_span`` (own row); listed.
+   * - 41
+     - Without the ``vt`` stores' bleed, the first reported conversions at ss, 1.32 V, -20 C were not settled.
+     - serious
+     - The bleed is kept.
+     - ``readout_quarter`` (own row ``readout_slow_cold_high``).
 
 The first whole converter was then reviewed from its netlists, benches and logic and from runs of ``convert`` and ``comparator_noise`` at the landed commit (rows 18 to 29). A review of the fixes added rows 30 to 35, and row 36 was found while the figures were checked at fast_hot. Rows marked "not fixed yet" stand in ``signoff/pending``.
 

@@ -132,10 +132,13 @@ xsw_vt vt_held az_n vt avdd sg13_lv_pmos w=8u l=0.13u ng=2
 * the hold switch's twin, so their charge cancels between the stores
 xdummy_vt vt_held az_l vt_held avdd sg13_lv_pmos w=4u l=0.13u
 xvt_store vt_held vss cap_cmim w=44u l=44u
-* 3 pF, the hold store's twin. Like the hold store it has no DC path, so the two stores
-* leak alike, and the pair's difference moves by 8 uV or less in the conversion between
-* its phases at fast_hot. OUT and DUMP are zeroed in turn, so a path to the live vt here
-* would leave the older pair further off in every second conversion.
+* 3 pF, the hold store's twin
+xvt_bleed vt_held avdd vt vss sg13_lv_nmos w=0.15u l=40u
+* 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (1 mV across it) define vt_held
+* at DC, so the first conversions after the supply ramp start from a known store; with the
+* 3 pF store it pulls vt_held 4 to 12 % of the way to vt in one conversion. At fast_hot it
+* moved each store pair's difference by 350 to 540 uV in the conversion after the pair's
+* phase, and OUT and DUMP are zeroed in turn, so one pair is always a conversion older.
 
 * main input switches
 xsw_in in_sense az_d sense avdd sg13_lv_pmos w=1u l=0.13u
