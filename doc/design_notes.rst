@@ -282,7 +282,7 @@ Level error in a multiplexed readout
 Bleed on the ``vt`` stores
    Each ``vt`` store has a 0.15 um by 40 um NMOS to ``vt`` with its gate at ``avdd``, which defines it at DC. Operating points with 1 mV across it gave 5.8, 17 and 9.2 Mohm at typical, slow_cold and fast_hot (scratch), where several hundred Mohm were meant. In conversion ``vt`` sits about 2 mV above its level at the end of the auto-zero phase, and through the bleed each ``vt`` store moves toward it. OUT and DUMP are zeroed in turn, so at every strobe one store is one conversion older than the other. A scratch copy of ``readout_span`` on commit 2cc0a27 with the stores saved showed the difference of each store pair moving by -350 to -540 uV at fast_hot and -160 to -320 uV at typical between the conversion after its phase and the next, and by 8 uV or less without the bleed.
 
-   Commit 5b6bc07 removed the bleed for the miss of ``readout_span`` at fast_hot (Terminal offset in conversion), and the codes there stayed the same (2.501 LSB). Without the bleed the ``vt`` stores had no DC path and started from wherever the supply ramp and reset left them, and the benches needed help for their operating points: ``linearity`` and ``comparator_noise`` held the ``vt`` stores at their auto-zeroed voltages, ``loop_summing`` and ``summing_alone`` tied them to ``vt`` with 10 Mohm, and ``loop_drawn`` needed both the ties and a nodeset at two thirds of ``avdd`` (commit 3e61858). At ss, 1.32 V, -20 C the four conversions after reset then no longer settled the stores: with ``clk`` first rising a quarter period into the ramp, the third and fourth reported conversions read 2 codes away from what the same levels gave later in the same run. ``readout_quarter`` and the row ``readout_slow_cold_high`` keep that case. The bleed is back, with its layout (902.5 um by 117.7 um), and the five benches are back to their decks of commit 2cc0a27.
+   Commit 5b6bc07 removed the bleed for the miss of ``readout_span`` at fast_hot (Terminal offset in conversion), and the codes there stayed the same (2.501 LSB). Without the bleed the ``vt`` stores had no DC path and started from wherever the supply ramp and reset left them, and the benches needed help for their operating points: ``linearity`` and ``comparator_noise`` held the ``vt`` stores at their auto-zeroed voltages, ``loop_summing`` and ``summing_alone`` tied them to ``vt`` with 10 Mohm, and ``loop_drawn`` needed both the ties and a nodeset at two thirds of ``avdd`` (commit 3e61858). At ss, 1.32 V, -20 C the four conversions after reset then no longer settled the stores: with ``clk`` first rising a quarter period into the ramp, the third and fourth reported conversions read 2 codes away from what the same levels gave later in the same run. ``readout_quarter`` and the row ``readout_slow_cold_high`` keep that case. On the circuit of commit c3001c6, without the bleed, ``readout_quarter`` at ss, 1.32 V, -20 C gives 49, 967, 180, 835, 312, 704, 441 and 572, 1.62 LSB (scratch, ``signoff sim`` with ``--at vdd=1.32 --at vddd=1.32``, steps up to 1 ns), where 2.86 LSB was reported with 833 for 0.5929 V. So the bench does not show the miss on that circuit, and which part of the stimulus differs was not found. The bleed is back, with its layout (902.5 um by 117.7 um), and the five benches are back to their decks of commit 2cc0a27. With it the row gives 48, 967, 179, 835, 312, 704, 441 and 574, 1.404 LSB, in the CI run of commit 052b1f2.
 
    ``signoff sim`` applies ``--at vdd=1.32`` to ``avdd`` alone: the corner's ``vddd`` comes last in the deck and overrides the deck's own ``vddd = vdd``, so the first runs of ``readout_quarter`` at slow_cold with ``--at vdd=1.32`` ran the logic, ``clk`` and ``rst_n`` at 1.08 V and gave 1.93 LSB without the bleed (49, 967, 182, 835, 312, 704, 441, 574), with steps up to 10 ns and up to 1 ns, with KLU and with Sparse alike. The row therefore sets ``vddd`` too.
 
@@ -293,12 +293,12 @@ Terminal offset in conversion
 
    1. The bleed's removal (commit 5b6bc07): 2.501 LSB, the same codes as with the bleed. Not kept, because without the bleed the first reported conversions at ss, 1.32 V, -20 C are not settled (Bleed on the ``vt`` stores).
    2. Auto-zero from R0 to F1 (250 ns) instead of F0 to F1, with the bleed, so the zeroed terminal's auxiliary loop takes the step to the auto-zero code itself and has half as long again to settle: 44, 1008, 182, 871, 319, 734, 456 and 595, 1.501 LSB (scratch, steps up to 1 ns and up to 10 ns alike). It separates the causes: ``autozero`` (its phases moved to R0) left OUT's and DUMP's stores 0.9 and 7.0 uV from their settled values at typical and 8.6 and 10.8 uV at slow_cold, where the phase from F0 left 34 to 113 uV (sign-off run of commit d3a640f), so the stores' offset came from settling within the phase. It also gave 1.666 LSB at typical and 0.499 LSB for ``readout`` at typical, but ``convert`` at fast_hot gave 44, 636, 160, 771, 332, 959, 500 and 891, 2.611 LSB against 1.611 LSB with the phase from F0, and ``readout_quarter`` at ss, 1.32 V, 85 C 2.547 LSB. ``convert`` is a row that holds, so the change was not kept. Within the phase from R0 ``cmp`` also rose above ``out`` during the step to the auto-zero code (``autozero``, 30 mV at typical), which the phase from F0 does not see.
-   3. DUMP's phase alone from R0 to F1, OUT's from F0 to F1 as before, since DUMP's store was the one still moving at the end of its phase: ATTEMPT3.
+   3. DUMP's phase alone from R0 to F1, OUT's from F0 to F1 as before, since DUMP's store was the one still moving at the end of its phase: 44, 1008, 179, 871, 319, 732, 455 and 593, 2.666 LSB (scratch, steps up to 1 ns), worse than with both phases from F0, and ``convert`` at fast_hot gave 3.056 LSB, so it was not kept. Against the phases from F0, 0.2114 V fell by 4 codes and 0.5371 V by 3, and the cause was not traced.
 
    The auxiliary pair at twice its width and tail, for a faster auxiliary loop, took ``loop_summing``'s auto-zero loops to 42.9, 36.6 and 43.1 degrees at typical, slow_cold and fast_hot against 55, so it was not run in the converter. Not fixed: the ``readout_span`` row stays listed with 2.501 LSB at fast_hot.
 
 Sign-off run time
-   The sign-off run of commit b080948 did not end within CI's two hours: its spec check alone took 5968 s and its faults 940 s. The ten converter runs (``convert`` at three corners, ``convert_fast``, ``readout`` at three, ``readout_span`` at two and ``readout_span_low``) take 43 to 53 minutes each with every core busy, and on eight cores two of them start only when others end. Their time goes into the events of each conversion, not its length: ``convert_fast`` simulates half of ``convert``'s time in nearly the same minutes. In a scratch copy of ``readout`` at typical on commit 5b6bc07's circuit, steps up to 1 ns gave 98,218 time points in 51.6 minutes, steps up to 10 ns 74,649 in 45.9, the KLU solver with 1 ns steps 39.5, and both 35.2 minutes, with the same eight codes each time. ``convert_levels.inc`` and ``readout_levels.inc`` now use both. In the CI run of commit 2a428c1 the converter runs took 38 to 42 minutes, the spec check 4752 s, the faults 811 s and the whole run 98 minutes, and all ten converter runs gave the level errors of the CI run of commit 5b6bc07; the codes were compared for ``readout`` and ``readout_span`` at typical and are the same. Even so the last two converter runs started only after 39 minutes and ran on two cores for the last 17, so ``.ci/run`` now starts a quarter more jobs than there are cores. The CI run of commit c3001c6 took about 85 minutes, its spec check 4214 s and its faults 495 s. The same trial on ``hold`` changed its held INL from 0.033 LSB to 0.043 and 0.145 LSB at steps up to 1 and 0.4 ns, so ``hold`` keeps its 0.1 ns steps.
+   The sign-off run of commit b080948 did not end within CI's two hours: its spec check alone took 5968 s and its faults 940 s. The ten converter runs (``convert`` at three corners, ``convert_fast``, ``readout`` at three, ``readout_span`` at two and ``readout_span_low``) take 43 to 53 minutes each with every core busy, and on eight cores two of them start only when others end. Their time goes into the events of each conversion, not its length: ``convert_fast`` simulates half of ``convert``'s time in nearly the same minutes. In a scratch copy of ``readout`` at typical on commit 5b6bc07's circuit, steps up to 1 ns gave 98,218 time points in 51.6 minutes, steps up to 10 ns 74,649 in 45.9, the KLU solver with 1 ns steps 39.5, and both 35.2 minutes, with the same eight codes each time. ``convert_levels.inc`` and ``readout_levels.inc`` now use both. In the CI run of commit 2a428c1 the converter runs took 38 to 42 minutes, the spec check 4752 s, the faults 811 s and the whole run 98 minutes, and all ten converter runs gave the level errors of the CI run of commit 5b6bc07; the codes were compared for ``readout`` and ``readout_span`` at typical and are the same. Even so the last two converter runs started only after 39 minutes and ran on two cores for the last 17, so ``.ci/run`` now starts a quarter more jobs than there are cores. The CI run of commit c3001c6 took about 85 minutes, its spec check 4214 s and its faults 495 s. Commit 052b1f2 added ``readout_quarter``, an eleventh converter run. In its CI run, with up to three scratch simulations beside it for the first hour, the spec check took 7574 s, because ``readout_quarter`` started only 73 minutes in, after every job of the rows before it. ``.ci/run`` now starts half again as many jobs as there are cores, so the eleven converter runs start sooner; a full run with that has not been timed. The same trial on ``hold`` changed its held INL from 0.033 LSB to 0.043 and 0.145 LSB at steps up to 1 and 0.4 ns, so ``hold`` keeps its 0.1 ns steps.
 
 Summing node layout
 -------------------
@@ -323,19 +323,20 @@ Wiring
    ===============  =======  ==============================================
 
 Results
-   From ``signoff run signoff/summing_node.toml`` in the CI run of commit 2a428c1:
+   From ``signoff run signoff/summing_node.toml`` on commit d3a640f, whose layout commit 052b1f2 draws again:
 
    ===============================  ==============================================
    Item                             Result
    ===============================  ==============================================
-   Area                             819.8 um by 117.7 um, 96,503 um2
+   Area                             902.5 um by 117.7 um, 106,236 um2
    DRC, kit's KLayout deck          no violation
-   LVS, Magic and netgen            match, 123 devices and 10 ports
-   Wiring capacitance               3.82 pF in all, 96 fF on ``out``, 100 fF on
-                                    ``dump``, 130 fF on ``cmp``, 103 fF on
+   LVS, Magic and netgen            match, 135 devices and 68 nets after merging
+   Wiring capacitance               4.01 pF in all, 95 fF on ``out``, 100 fF on
+                                    ``dump``, 132 fF on ``cmp``, 103 fF on
                                     ``node_a``, 98 and 82 fF on the OUT and
                                     DUMP cascode gates, 57 fF on each hold
-                                    store, 56 fF on each ``vt`` store
+                                    store, 73 and 69 fF on the OUT and DUMP
+                                    ``vt`` stores
    ===============================  ==============================================
 
    The area is well above the plan's share of the summing node (0.08 mm2 for the ladder and summing node, of which the ladder takes 43,600 um2). The row is as tall as the 72 um A reference resistor and the 64 um single-finger OTA cascodes, while most devices are 10 to 16 um tall, so much of the row above them holds only stubs and capacitors.
@@ -559,7 +560,7 @@ No figure at ss
    At slow_cold_high and slow_cold_bcs, ``autozero`` stops without a figure, because the phase that follows a conversion ending on code 1023 pushes OUT's store 18.0 and 19.1 mV from its settled value, further than the bench's 15 mV start. The bench stops in the same way at slow_cold on this commit (16.8 mV against a 15.3 mV start), although the README's table gives 12.2 uV there for commit a1e2077. From the 25 mV start OUT meets the row with 60.2 and 108 uV. At 1.08 V, though, both stores still move by 0.60 and 0.49 mV in the last 10 ns of a phase at slow_cold_bcs, and by 0.76 and 0.25 mV at slow_cold, against the plan's 10 uV, so the residue there is read from a store that has not settled. At 1.32 V (slow_cold_high) they move by 17 and 101 uV. A scratch run of ``autozero_wide`` at slow_cold_bcs with the cascode gates saved shows the cause. The step from code 1023 to 0 at R0 pulls ``out`` 97 mV below ``vt`` and pushes ``dump`` 58 mV above it, and at F0, 78 ns later, ``out`` is still 13 mV low and ``dump`` 30 mV high. OUT's store is then switched onto a terminal that is still recovering, follows it to 18 mV above its settled value 70 ns into the phase, and is still falling at F1. The main loops at ss and 1.08 V are too slow to absorb a full-scale code step before F0, which the timing assumes. A cure needs a faster main loop or a later phase, which is not a small change of one block, so the case stays open.
 
 Level error at the crossings
-   ``readout_quarter`` is ``readout`` with ``clk`` first rising a quarter period after the supplies start to ramp. On the summing node with the ``vt`` stores' bleed (the circuit of commit d3a640f, scratch runs of ``signoff sim runs/crossings.toml readout_quarter``, steps up to 10 ns) it gives 1.665 LSB at slow_hot_low (ss, 1.08 V, 85 C, wcs), 3.216 LSB at slow_hot_high (ss, 1.32 V, 85 C, wcs: 51, 967, 183, 833, 312, 704, 444 and 575), 1.167 LSB at fast_cold_high (ff, 1.32 V, -20 C, bcs), 0.951 LSB at fast_cold_low (ff, 1.08 V, -20 C, bcs) and 1.049 LSB at fast_hot_low. The row ``readout_slow_cold_high`` runs it at ss, 1.32 V, -20 C in sign-off, and ``readout`` covers slow_cold and fast_hot. slow_hot_high misses 2 LSB and is listed; its cause was not analysed.
+   ``readout_quarter`` is ``readout`` with ``clk`` first rising a quarter period after the supplies start to ramp. On the summing node with the ``vt`` stores' bleed (the circuit of commit d3a640f, scratch runs of ``signoff sim runs/crossings.toml readout_quarter``, steps up to 10 ns) it gives 1.665 LSB at slow_hot_low (ss, 1.08 V, 85 C, wcs), 3.216 LSB at slow_hot_high (ss, 1.32 V, 85 C, wcs: 51, 967, 183, 833, 312, 704, 444 and 575), 1.167 LSB at fast_cold_high (ff, 1.32 V, -20 C, bcs), 0.951 LSB at fast_cold_low (ff, 1.08 V, -20 C, bcs) and 1.049 LSB at fast_hot_low. The row ``readout_slow_cold_high`` runs it at ss, 1.32 V, -20 C in sign-off (1.404 LSB in the CI run of commit 052b1f2), and ``readout`` covers slow_cold and fast_hot. slow_hot_high misses 2 LSB and is listed; its cause was not analysed.
 
 Figures without a row
    At fast_hot_low ``cmp`` falls to 0.091 V under the overload, the lowest of all runs (0.156 V at fast_hot), with no wrong decision. The reference's output source for ``I_ref`` has 11.2 kohm of output resistance at slow_cold_bcs, where it carries 128.6 uA with 0.176 V across it, below the 0.2 V of the budget, and 23.5 kohm at fast_hot_low, against 38.8 kohm at slow_cold. The V-I converter's INL is highest at slow_cold_bcs (0.196 LSB). The figures of ``ladder_dc`` lie within those of the three sign-off corners.

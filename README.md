@@ -15,28 +15,29 @@ The IP serves the multiplexed readout of a multi-channel sensor chip. The input 
 
 ## Results
 
-Each figure names its bench and corner. Every figure below comes from the CI run of commit 2a428c1 on a clean clone (`.ci/run`, with one job a core), from `signoff/katladdersar.toml`, `signoff/ladder.toml` and `signoff/summing_node.toml`. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
+Each figure names its bench and corner. Every figure below comes from the CI run of commit 052b1f2 on a clean clone (`.ci/run`), from `signoff/katladdersar.toml`, `signoff/ladder.toml` and `signoff/summing_node.toml`. The ladder and the summing node are simulated from their extracted layouts (view "extracted"), the other blocks from their schematics, and the model from parameters that its bench takes from those netlists. Corners: typical is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C.
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | View | Status |
 |---|---|---|---|---|---|
-| Level error of eight DC levels | 2 LSB | 1.056, 0.611, 1.944 LSB | `convert` | extracted core | met |
-| Level error of eight levels in a multiplexed readout, after a supply ramp | 2 LSB | 1.237, 0.833, 1.094 LSB | `readout` | extracted core | met |
-| Level error of eight levels in equal steps from 0.13 to 0.7 V, after a supply ramp | 2 LSB | 1.073 LSB at typical, 2.501 LSB at fast_hot | `readout_span` | extracted core | not met at fast_hot |
+| Level error of eight DC levels | 2 LSB | 1.056, 0.611, 1.611 LSB | `convert` | extracted core | met |
+| Level error of eight levels in a multiplexed readout, after a supply ramp | 2 LSB | 1.642, 0.833, 1.453 LSB | `readout` | extracted core | met |
+| Level error of eight levels in equal steps from 0.13 to 0.7 V, after a supply ramp | 2 LSB | 1.952 LSB at typical, 2.501 LSB at fast_hot | `readout_span` | extracted core | not met at fast_hot |
 | The same from 0.1 to 0.67 V at slow_cold | 2 LSB | 1.213 LSB | `readout_span_low` | extracted core | met |
+| `readout`'s levels with `clk` first rising a quarter period into the ramp, at ss, 1.32 V, -20 C | 2 LSB | 1.404 LSB | `readout_quarter` | extracted core | met |
 | Supply current, typical | 0.85 mA | 0.838 mA, with 20.45 uA for the logic from the flow's power report | `convert` | extracted core | met |
 | Offset, gain error (untrimmed, nominal devices, not bound) | | -2.83 LSB and -0.72 %, +10.83 LSB and -0.07 %, -6.83 LSB and -0.72 % | `convert` | extracted core | reported |
-| DNL, 8 samples | 0.9 LSB | 0.14 to 0.52 LSB at slow_cold, 1.47 to 2.02 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
-| INL, 8 samples | 1.5 LSB | 0.20 to 0.36 LSB at slow_cold, 1.09 to 1.53 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot (one sample) |
+| DNL, 8 samples | 0.9 LSB | 0.15 to 0.54 LSB at slow_cold, 1.58 to 2.14 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot |
+| INL, 8 samples | 1.5 LSB | 0.21 to 0.35 LSB at slow_cold, 1.10 to 1.51 LSB at fast_hot | `linearity` | extracted core | not met at fast_hot (one sample) |
 | DNL of the drawn ladder alone, 8 samples | 0.9 LSB | 0.25 to 0.71, 0.07 to 0.58, 1.58 to 1.96 LSB | `ladder_alone` | extracted | not met at fast_hot |
 | Summing-node phase margin | 55 deg | 63.3, 59.5, 60.7 deg | `loop_summing` | schematic cascodes | met |
-| Summing-node phase margin, drawn block | 55 deg | 62.3, 57.0, 58.7 deg | `summing_alone` | extracted | met |
-| Summing-node main loops on the drawn ladder | 55 deg | 61.95, 58.78, 57.19 deg | `loop_drawn` | extracted core | met |
-| V-I phase margin | 55 deg | 79.4, 81.4, 77.9 deg | `loop_vi` | schematic | met |
+| Summing-node phase margin, drawn block | 55 deg | 62.2, 57.1, 58.6 deg | `summing_alone` | extracted | met |
+| Summing-node main loops on the drawn ladder | 55 deg | 61.91, 58.72, 57.18 deg | `loop_drawn` | extracted core | met |
+| V-I phase margin | 55 deg | 79.4, 81.5, 76.9 deg | `loop_vi` | schematic | met |
 | Reference phase margin | 55 deg | 69.8, 69.1, 70.0 deg | `loop_reference` | schematic | met |
 | Start-up after a 10 us ramp | 5 us | 0, 0, 0 us | `startup` | schematic | met |
-| Comparator noise, estimate from .noise | 0.25 LSB | 1.80, 1.61, 1.92 LSB | `comparator_noise` | extracted core | not met |
-| SNDR at -1 dBFS, 409 cycles in 4096 samples | 54 dB | 46.84, 47.63, 46.39 dB (ENOB 7.49, 7.62, 7.41 bits) | `model` | model | not met |
-| Model INL against the transistor sweep | 0.3 LSB | 0.221, 0.076, 0.731 LSB | `agreement` | model and extracted core | not met at fast_hot |
+| Comparator noise, estimate from .noise | 0.25 LSB | 1.80, 1.62, 1.92 LSB | `comparator_noise` | extracted core | not met |
+| SNDR at -1 dBFS, 409 cycles in 4096 samples | 54 dB | 46.80, 47.55, 46.36 dB (ENOB 7.48, 7.61, 7.41 bits) | `model` | model | not met |
+| Model INL against the transistor sweep | 0.3 LSB | 0.231, 0.075, 0.799 LSB | `agreement` | model and extracted core | not met at fast_hot |
 | Logic bench and reset test in Icarus | 0 failures | 0 | `logic` | RTL and model | met |
 | Setup and hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.216 and 0.073 ns | `flow` | routed logic | met |
 | Routing, antenna and DRC violations of the flow | 0 | 0 | `flow` | routed logic | met |
@@ -47,9 +48,9 @@ The project's own rows keep the cases of the design review on their block benche
 
 | Row | Limit | typical, slow_cold, fast_hot | Bench | Status |
 |---|---|---|---|---|
-| OUT store after one auto-zero phase, against its `vt` store | 240 uV | 49.2, 50.5, 95.7 uV | `autozero` | met |
-| DUMP store after one auto-zero phase, against its `vt` store | 240 uV | 99.3, 56.5, 251.0 uV | `autozero` | not met at fast_hot |
-| OUT minus DUMP at the strobes | 30 uV | 196, 191, 308 uV | `convert` | not met |
+| OUT store after one auto-zero phase, against its `vt` store | 240 uV | 33.8, 46.9, 59.6 uV | `autozero` | met |
+| DUMP store after one auto-zero phase, against its `vt` store | 240 uV | 113.0, 59.9, 280.7 uV | `autozero` | not met at fast_hot |
+| OUT minus DUMP at the strobes | 30 uV | 179, 184, 335 uV | `convert` | not met |
 | Least `out` - `cmp` in conversion | | 0.112, 0.070, 0.129 V | `convert` | reported |
 | MSB decisions after the forced-code overload | 0 wrong | 0, 0, 0 | `comparator_overload` | met |
 | `cmp` below `vt` while clamped | 0.1 V | 0.218, 0.116, 0.318 V | `comparator_overload` | met |
@@ -60,7 +61,7 @@ The project's own rows keep the cases of the design review on their block benche
 | Droop at 0.1 V and 0.7 V | 0.25 LSB | 0.006 and 0.002, 0.010 and 0.008, 0.092 and 0.040 LSB | `hold` | met |
 | Logic in d_cosim with the comparator, typical | 0 codes off | 0 | `sar_cosim` | met |
 
-A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner. Offset and gain error are untrimmed and reported, not bound. The supply figure adds the SAR logic's 20.45 uA at 6 MHz, which the `flow` bench takes from the routed logic's power report with activity from a simulation of conversions, because the logic runs in `d_cosim` and draws nothing from `dvdd`. The rows that are not met are listed with their reasons in `signoff/pending`, which CI prints, and the design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes. The datasheet is `doc/datasheet.rst`. The CI run of commit 2a428c1 took 98 minutes on 8 cores with nothing else running, ended SIGNOFF OPEN for the converter and the ladder (every failing row listed) and SIGNOFF PASS for the summing node. `.ci/run` now starts a quarter more sign-off jobs than there are cores, so the last converter runs do not run alone at the end; no full run has timed that yet.
+A start-up time of 0 us means that every bias and reference current is within 1 % of its final value before the supply ramp ends, and each final value lies within 10 % of its design value scaled by the resistor corner. Offset and gain error are untrimmed and reported, not bound. The supply figure adds the SAR logic's 20.45 uA at 6 MHz, which the `flow` bench takes from the routed logic's power report with activity from a simulation of conversions, because the logic runs in `d_cosim` and draws nothing from `dvdd`. The rows that are not met are listed with their reasons in `signoff/pending`, which CI prints, and the design notes in `doc/design_notes.rst` keep the failures met so far with their causes and fixes. The datasheet is `doc/datasheet.rst`. The CI run of commit 052b1f2 took 141 minutes on 8 cores, with up to three scratch simulations beside it for its first hour; its spec check took 7574 s, because `readout_quarter`, the eleventh converter run, started only 73 minutes in. It ended SIGNOFF OPEN for the converter and the ladder (every failing row listed) and SIGNOFF PASS for the summing node. `.ci/run` now starts half again as many sign-off jobs as there are cores, so the converter runs start sooner; no full run has timed that yet.
 
 The planted faults, each applied to a copy by signoff:
 
@@ -114,7 +115,7 @@ A conversion takes 12 clock cycles, from rising edge R0 to the next R0. F0 is th
 
 The comparator's strobe stays high from R0 to F2, which holds its preamp in reset, so the MSB is integrated from F2 to R3 like every other bit. The SAR register is clocked by the comparator's `done`, so each trial reaches the ladder a few ns after its strobe. A decision that never comes leaves its bit at the trial value, and the preset at F0 keeps the next conversion exact.
 
-Reset holds code 0 with both auto-zero switches closed, so OUT sits at its own auto-zero code and DUMP's store stays near its running value. The release of `rst_n` is synchronised to `clk` and acts as an R0. The first four conversions after it, two of each parity, settle the auto-zero stores with `eoc` low, so the first `eoc` reports the fifth conversion.
+Reset holds code 0 with both auto-zero switches closed, so OUT sits at its own auto-zero code and DUMP's store stays near its running value. The release of `rst_n` is synchronised to `clk` and acts as an R0. The first four conversions after it, two of each parity, run with `eoc` low, so the first `eoc` reports the fifth conversion. They settle the auto-zero stores well enough for the readout rows at typical, slow_cold, fast_hot and ss, 1.32 V, -20 C (`readout` and `readout_quarter` after a supply ramp); at ss, 1.32 V, 85 C the readout misses 2 LSB (`readout_slow_hot_high` in `signoff/pending`).
 
 ## Layout
 
@@ -123,7 +124,7 @@ The ladder and its summing node are drawn by two short KLayout scripts from the 
 | Block | Script | Size | DRC | LVS |
 |---|---|---|---|---|
 | Ladder | `layout/ladder.py` | 507.2 um by 85.9 um, 43,563 um2 | no violation | match |
-| Summing node | `layout/summing_node.py` | 819.8 um by 117.7 um, 96,503 um2 | no violation | match |
+| Summing node | `layout/summing_node.py` | 902.5 um by 117.7 um, 106,236 um2 | no violation | match |
 
 The ladder is one-dimensional common-centroid: every unit is split into two halves mirrored about the MSB slice at the centre, with the lower slices outwards, the termination and two dummies at each end. Each path from a switch to `out` or `dump` is widened to 10 ohm and each link between ladder nodes to 5 ohm. The summing node stands in one row, with DUMP drawn as the mirror image of OUT, `out` and `dump` facing the ladder and `cmp` and `node_a` on the far side.
 
